@@ -1,0 +1,64 @@
+slew: gs_buf rising and falling edges of a 0.1 to 0.6 V step into 20 pF
+
+* SUPPLY, REFERENCE AND ENABLE
+vdd VDD 0 {vdd}
+iref 0 IBIAS 1u
+rref IBIAS 0 1g
+ven ENS 0 pwl(0 0 1u 0 1.005u {vdd})
+ren ENS EN 1k
+xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias
+
+* BUFFER
+vin IN 0 pwl(0 0.1 10u 0.1 10.005u 0.6 16u 0.6 16.005u 0.1)
+rin IN INP 1k
+csense INP 0 5p
+xbuf VDD 0 VBT EN_I EN_N INP OUT OUT gs_buf
+cload OUT 0 20p
+
+.control
+save v(out)
+tran 2n 22u
+
+* The output rings after each edge, so every crossing is searched from its own edge.
+let rise20 = 1e30
+let rise80 = 1e30
+let fall80 = 1e30
+let fall20 = 1e30
+meas tran rise20 when v(out)=0.2 rise=1 td=10u
+meas tran rise80 when v(out)=0.5 rise=1 td=10u
+meas tran fall80 when v(out)=0.5 fall=1 td=16u
+meas tran fall20 when v(out)=0.2 fall=1 td=16u
+if rise20 > 1e29
+  quit 1
+end
+if rise80 > 1e29
+  quit 1
+end
+if fall80 > 1e29
+  quit 1
+end
+if fall20 > 1e29
+  quit 1
+end
+
+* OUT must have settled near 0.6 V before the falling edge, or the fall is not a 0.6 to 0.1 V step.
+let before_fall = 1e30
+meas tran before_fall find v(out) at=15.9u
+if abs(before_fall - 0.6) > 0.05
+  echo "slew: OUT not settled before the falling edge"
+  quit 1
+end
+
+let srrise = 0.3 / (rise80 - rise20) / 1e6
+let srfall = 0.3 / (fall20 - fall80) / 1e6
+let overshoot = 1e30
+meas tran overshoot max v(out) from=10u to=16u
+if overshoot > 1e29
+  quit 1
+end
+let overshoot_mv = (overshoot - 0.6) * 1000
+echo "sr_rise_v_us = $&srrise"
+echo "sr_fall_v_us = $&srfall"
+echo "overshoot_rise_mv = $&overshoot_mv"
+.endc
+.end

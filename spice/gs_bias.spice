@@ -1,0 +1,93 @@
+.subckt gs_bias VDD VSS IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH
+
+* ENABLE BUFFER
+xen_n1 EN_N EN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives clamp gates only
+xen_p1 EN_N EN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on in power-down
+xen_n2 EN_I EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds EN_I low in power-down
+xen_p2 EN_I EN_N VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down, narrow and long for lvt leakage
+
+* REFERENCE DIODE
+* VBN unit: nfet_01v8 W=2 L=20 at 1 uA
+* Each VBN unit carries a cascode (nfet_01v8 W=20 L=0.5, gate on VBN), so the
+* main device sees the same drain voltage in the diode and in every copy.
+xref_m ref_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long and narrow, 0.5 % sigma on the 1:5 copy
+xref_c IBIAS VBN ref_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, sets the main drain near 0.2 V
+xrvbn IBIAS VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1 ; diode tie, the ports cannot share a net
+cw_vbn VBN VSS 50f ; wire estimate
+
+* 1:5 COPY INTO VBP
+xcopy1_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy1_c VBP VBN copy_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy2_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy2_c VBP VBN copy_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy3_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy3_c VBP VBN copy_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy4_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy4_c VBP VBN copy_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy5_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy5_c VBP VBN copy_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* 5U DIODE
+* U cell: long main for 0.75 % matching at gm/ID 5, cascode ten times wider and short
+xu1m u1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xu1c VBP VBP u1 VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xu2m u2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xu2c VBP VBP u2 VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xu3m u3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xu3c VBP VBP u3 VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xu4m u4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xu4c VBP VBP u4 VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xu5m u5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xu5c VBP VBP u5 VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+cw_vbp VBP VSS 100f ; wire estimate
+
+* VBT DIODE
+xvbt_m vbt_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBN unit, 1 uA
+xvbt_c VBT VBN vbt_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvbt1 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; buffer tail unit
+xvbt2 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units set the tail at 3 uA from six
+
+* LOCAL U LINES
+* VTH and the EN_D ramp each take their current from a U line of their own,
+* built like VBP so that both start together. The ramp cell drops into triode
+* at the top of its swing, and its gate charge would move a shared line by a
+* few mV after VBP or VTH has settled.
+xvtl_m vtl_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBN unit, 1 uA
+xvtl_c vtl VBN vtl_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvtl_dm vtl_u vtl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; U cell diode
+xvtl_dc vtl vtl vtl_u VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrpl_m rpl_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBN unit, 1 uA
+xrpl_c rpl VBN rpl_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrpl_dm rpl_u rpl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; U cell diode
+xrpl_dc rpl rpl rpl_u VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* THRESHOLD
+xvth_m uth vtl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; U cell, 1 uA
+xvth_c VTH vtl uth VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrth VTH vgs VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; about 50 mV step at 1 uA
+xvth_d vgs vgs VSS VSS sky130_fd_pr__nfet_01v8 l=10 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; near zero TC at 1 uA
+xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF filter
+
+* EN_D DELAY
+* The ramp is charged by the same U current as the VTH filter into three times
+* its capacitance, so EN_D trips after VTH has settled whatever the current.
+xdel_m udl rpl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdel_c ramp rpl udl VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcdel ramp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; three times the VTH filter
+xdel_n1 rampb ramp VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, to hold the trip point up at sf_cold
+xdel_p1 rampb ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on in power-down
+xdel_n2 EN_D rampb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds EN_D low in power-down
+xdel_p2 EN_D rampb VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
+
+* POWER-DOWN CLAMPS
+* Long channels keep the off clamps from leaking into the bias lines.
+xcl_ibias IBIAS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_vbn VBN EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_vbp VBP EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; its off leakage subtracts from the diode
+xcl_vbt VBT EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl_vtl vtl EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl_rpl rpl EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl_vth VTH EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_ramp ramp EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends gs_bias

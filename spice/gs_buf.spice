@@ -1,0 +1,142 @@
+.subckt gs_buf VDD VSS VBT EN_I EN_N INP INN OUT
+
+* TAIL
+* six units of the 2-unit VBT diode in gs_bias, 2Ib of about 3.4 uA at tt
+xmt_1 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_2 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_3 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_4 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_5 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_6 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Series switch in power-down. With VBT at VDD alone the six tail units still leak about
+* 130 nA at fs_hot and 1.98 V into the clamped pair drains, and the stack cuts that.
+xmts CS EN_N TS VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half a tail unit, so its own leakage stays small
+
+* INPUT PAIR
+* 1.25/4 units, 6:3 split (alpha 2/3), 45 um2 a side, about 2.3 mV input-referred sigma from the pair
+* The units are long and narrow on purpose. The high V_SG keeps the pair out of triode at 0.05 V
+* and lifts the node-A ceiling that sets the fall slew. A larger pair lowers sigma but starts a
+* limit cycle after large steps (buffer-limit-cycle.md), so the pair is unchanged.
+xm1a_1 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1a_2 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1a_3 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1a_4 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1a_5 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1a_6 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1b_1 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1b_2 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm1b_3 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_1 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_2 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_3 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_4 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_5 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2a_6 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2b_1 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2b_2 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xm2b_3 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* NL-NCM LEFT
+* 6/1 units, weak inversion at 0.3 to 0.6 uA. L = 1 doubles the gate area at the same W/L,
+* which halves their share of the offset variance. M7 and M9 must keep the M11 length.
+xm9b_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9b_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9a_1 C1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9a_2 C1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7_1 B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7_2 B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* x = 4, V_DS7 near 1.6 Vt. x = 3 started a limit cycle and x = 2.5 latched.
+xm11a_1 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_2 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_3 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_4 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_5 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_6 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_7 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_8 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_1 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_2 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_3 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_4 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_5 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_6 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_7 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_8 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* NL-NCM RIGHT
+xm10b_1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm10b_2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm10a_1 C2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm10a_2 C2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm8_1 B2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm8_2 B2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_1 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_2 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_3 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_4 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_5 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_6 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_7 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_8 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_1 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_2 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_3 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_4 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_5 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_6 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_7 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_8 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* OUTPUT BRANCHES
+* 4/0.5 units, K1 of 3.3 (M5) and 2.7 (M6) by W/L. The small gate area on node A buys phase margin,
+* and the fall slew at fs_hot is still 3.7 V/us. The 5:4 skew centres the error that is left
+* over the 0.05 to 0.6 V range.
+xm5_1 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5_2 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5_3 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5_4 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5_5 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_1 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_2 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_3 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_4 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M6 cascode with its gate on CS. E6 then sits near OUT + V_SG(pair) - V_GS(MC6), so M6 works at
+* about the drain voltage of M5 and most of their DIBL and triode error cancels.
+* Its width sets E6 and also limits the rise current. Two units started a limit cycle at tt.
+xmc6_1 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc6_2 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc6_3 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc6_4 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:1, L = 2 to hold the M3/M4 drain-voltage error near 10 %
+xm3_1 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3_2 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3_3 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4_1 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4_2 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4_3 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NODE-A BLEED
+* About 36 nA out of A1 and A2 at tt, so that node A cannot float high when INP wakes near VDD.
+* Both sinks share one diode and stay equal to avoid adding offset.
+xmbp BL VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L about 1/19 of a VBT unit
+xmbn BL BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmba A1 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbb A2 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* POWER-DOWN CLAMPS
+* minimum-area switches, L = 0.5 to keep their off leakage out of node A
+xsa1 A1 EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsa2 A2 EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd1 D1 EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd2 D2 EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsout OUT EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsbl BL EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xscs CS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CS is the MC6 gate
+xsg G34 EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* WIRE ESTIMATES
+cw_a1 A1 VSS 10f ; wire estimate
+cw_a2 A2 VSS 10f ; wire estimate
+cw_out OUT VSS 30f ; wire estimate
+.ends gs_buf
+

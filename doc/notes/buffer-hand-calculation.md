@@ -1,0 +1,64 @@
+# gs_buf hand calculation
+
+We size the NL-NCM from "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Beloso-Legarra, de la Cruz-Blas and Lopez-Martin), Sections II.C, II.D and III.A, and compare each result with the schematic. The operating point is tt (1.8 V, 27 C) with INP at 0.3 V. Device currents and capacitances were read from the model in a scratch operating-point deck with a scratch bias. Bench figures come from `signoff sim` runs of the project's benches with the project's gs_bias, at samples 0.
+
+## Sizes
+
+These are the current sizes. The calculations below were made for the first cut, which had the NL-NCM devices at L = 0.5, six 6/0.5 units in M5, four in M6 and no MC6 (buffer-error-attempt-2.md).
+
+| Device | Units | Unit W/L (um) | Reason |
+|---|---|---|---|
+| MT | 6 | 4/1 pfet_01v8_lvt | copy of the VBT diode unit, about 3.4 uA at tt |
+| MTS | 1 | 2/1 pfet_01v8_lvt | tail switch (buffer-tail-leakage.md) |
+| M1A, M2A | 6 each | 1.25/4 pfet_01v8_lvt | alpha = 2/3, 45 um2 a side |
+| M1B, M2B | 3 each | 1.25/4 pfet_01v8_lvt | |
+| M7, M8, M9A, M9B, M10A, M10B | 2 each | 6/1 nfet_01v8 | K2 = 1 by size |
+| M11A, M11B, M12A, M12B | 8 each | 6/1 nfet_01v8 | x = 4 |
+| M5 | 5 | 4/0.5 nfet_01v8 | K1 = 3.3 by W/L, offset skew (buffer-error-attempt-2.md) |
+| M6 | 4 | 4/0.5 nfet_01v8 | K1 = 2.7 by W/L |
+| MC6 | 4 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
+| M3, M4 | 3 each | 8/2 pfet_01v8_lvt | 1:1 |
+| bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt (buffer-open-sensor-current.md) |
+
+## Inputs
+
+- Vt = 25.85 mV and n = 1.54. The slope factor is taken from the subthreshold slope of a 2/0.5 nfet_01v8 sweep at tt.
+- I_1A = 1.13 uA and I_2B = 0.58 uA. The pair is long, so it runs in moderate inversion, and gm_in = gm_1A + gm_1B = 19.5 uS.
+- C_A1 is about 163 fF. It is made of the gates of M7 (25.7 fF) and M5 (69 fF, model cgg), the drain junctions of M11A and M11B (49.5 fF), the pair drains, switch and bleed (about 9 fF) and the 10 fF wire estimate. C_A2 is about 140 fF because M6 has four units.
+
+## V_DS7 with the triode factor of M9A
+
+M11A holds M9A at the same triode edge as M7, so we replace K2 with the triode factor f9 = 1 - exp(-V_DS9A/Vt). With M11A saturated, u = V_DS9A/Vt solves 1 - exp(-u) = x exp(-u/n). The paper's eq. (9) then reads
+
+V_DS7 = n Vt ln(x I_2B / I_7), with I_7 = I_1A - f9 I_2B - I_bleed.
+
+For x = 4 and I_bleed = 36 nA this gives u = 2.30, f9 = 0.90, I_7 = 0.57 uA and V_DS7 = 56 mV (2.2 Vt). The schematic gives V_DS7 = 42.7 mV (buf_op, tt) with f9 = 0.78 and I_7 = 0.64 uA. The hand value is high because it leaves out DIBL in the 0.5 um devices and the body effect of M11A and M11B. An earlier version with x = 3 gave about 23 mV in simulation, under one thermal voltage, which is why we use x = 4.
+
+## Current gain and node-A pole
+
+In weak inversion, eq. (4) without DIBL gives g11B ro7 = n / (exp(V_DS7/Vt) - 1). Eq. (6) and eq. (12) then give, with K1 = 2.5 (the mean of the two halves):
+
+| Quantity | With the eq. (9) V_DS7 | With the simulated V_DS7 |
+|---|---|---|
+| K1eff | 2.82 | 3.09 |
+| g11B ro7 | 0.20 | 0.37 |
+| A_I, eq. (6) | 21.2 | |
+| f_pA = omega_pA / 2 pi, eq. (12) | 2.3 MHz | 4.2 MHz |
+
+The loop-gain crossing of the pm bench at tt, 0.6 V and 5 pF is 2.68 MHz, so Gm is 84 uS and A_I = Gm / gm_in = 4.3. Eq. (6) overstates the boost by a factor of about five at this V_DS7, because the weak-inversion triode model makes ro7 far smaller than the device shows.
+
+## Phase margin
+
+Eq. (13) is PM = 90 deg - atan(omega_GBW / omega_pA) with omega_GBW = A_I gm_in / C_L.
+
+| C_L | Eq. (13), A_I = 21.2, f_pA = 2.3 MHz | Eq. (13), A_I = 4.3, f_pA = 4.2 MHz | pm bench, tt, 0.6 V |
+|---|---|---|---|
+| 5 pF | 10 deg | 57 deg | 63.9 deg |
+| 20 pF | 35 deg | 81 deg | 83.4 deg |
+| 50 pF | 60 deg | 86 deg | 87.6 deg |
+
+With the measured A_I the equation falls within 7 degrees of the bench. C_A is more than twice its 70 fF budget, mostly from the M11 drain junctions and the wide M5. The margin holds only because the simulated A_I is near 4.3. Note that a V_DS7 closer to Vt raises A_I, and the version with x = 3 had under 60 degrees at 5 pF in some corners.
+
+## Fall-slew ceiling
+
+On the falling edge INP stays at 0.1 V, so node A1 cannot rise above INP + V_SG of the pair. At fs_hot V_SG is 0.58 V at the quiescent current and about 0.61 V with the whole tail, so A1 stops near 0.71 V. M5 has V_TH = 0.60 V there, leaving an overdrive of about 0.105 V. With the square law, an assumed mu_n Cox of 200 uA/V2 at 85 C and W/L = 72 for the six M5 units, M5 sinks about 80 uA, which is 4.0 V/us into 20 pF. The slew bench at fs_hot gives 6.1 V/us. The square law underestimates the current at this small overdrive, where M5 is in moderate inversion.
