@@ -61,20 +61,20 @@ def gm_over_id(gm, current):
     return gm / current
 
 
+def positive_ratio(numerator, denominator, message):
+    numerator = np.asarray(numerator, dtype=float)
+    denominator = np.asarray(denominator, dtype=float)
+    if np.any(denominator <= 0):
+        raise GmidError(message)
+    return numerator / denominator
+
+
 def intrinsic_gain(gm, gds):
-    gm = np.asarray(gm, dtype=float)
-    gds = np.asarray(gds, dtype=float)
-    if np.any(gds <= 0):
-        raise GmidError("gds must be positive for gm/gds")
-    return gm / gds
+    return positive_ratio(gm, gds, "gds must be positive for gm/gds")
 
 
 def transit_frequency(gm, cgg):
-    gm = np.asarray(gm, dtype=float)
-    cgg = np.asarray(cgg, dtype=float)
-    if np.any(cgg <= 0):
-        raise GmidError("cgg must be positive for fT")
-    return gm / (2 * math.pi * cgg)
+    return positive_ratio(gm, cgg, "cgg must be positive for fT") / (2 * math.pi)
 
 
 def numeric_gm(vgs, current):
@@ -292,36 +292,31 @@ def select_curve(table, length, vds=VDS_LEVELS[0]):
 
 # PLOTS
 
+def save_gmid_plot(pyplot, path, curves, title):
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    for label, curve in curves:
+        axes.semilogx(curve["id_per_w"], curve["gm_id"], label=label)
+    axes.set(xlabel="ID/W (A/um)", ylabel="gm/ID (1/V)", xlim=(1e-11, 1e-3), title=title)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Software": "tools/gmid.py"})
+    pyplot.close(figure)
+
+
 def plot_tables(out, tables):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    metadata = {"Software": "tools/gmid.py"}
     for device, spec in DEVICES.items():
-        figure, axes = pyplot.subplots(figsize=(6, 4))
-        for length in spec["lengths"]:
-            curve = select_curve(tables[device, "tt"], length)
-            axes.semilogx(curve["id_per_w"], curve["gm_id"], label=f"L = {length:g} um")
-        axes.set(xlabel="ID/W (A/um)", ylabel="gm/ID (1/V)", xlim=(1e-11, 1e-3),
-                 title=f"{device}, tt, 27 C, |VDS| = {VDS_LEVELS[0]:g} V")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=8)
-        figure.tight_layout()
-        figure.savefig(out / f"{device}_tt_gmid.png", dpi=100, metadata=metadata)
-        pyplot.close(figure)
-
-        figure, axes = pyplot.subplots(figsize=(6, 4))
-        for corner in CORNERS:
-            curve = select_curve(tables[device, corner], 1)
-            axes.semilogx(curve["id_per_w"], curve["gm_id"], label=corner)
-        axes.set(xlabel="ID/W (A/um)", ylabel="gm/ID (1/V)", xlim=(1e-11, 1e-3),
-                 title=f"{device}, L = 1 um, |VDS| = {VDS_LEVELS[0]:g} V")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=8)
-        figure.tight_layout()
-        figure.savefig(out / f"{device}_corners_gmid.png", dpi=100, metadata=metadata)
-        pyplot.close(figure)
+        lengths = [(f"L = {length:g} um", select_curve(tables[device, "tt"], length))
+                   for length in spec["lengths"]]
+        save_gmid_plot(pyplot, out / f"{device}_tt_gmid.png", lengths,
+                       f"{device}, tt, 27 C, |VDS| = {VDS_LEVELS[0]:g} V")
+        corners = [(corner, select_curve(tables[device, corner], 1)) for corner in CORNERS]
+        save_gmid_plot(pyplot, out / f"{device}_corners_gmid.png", corners,
+                       f"{device}, L = 1 um, |VDS| = {VDS_LEVELS[0]:g} V")
 
 
 # ENTRY POINT
