@@ -41,24 +41,52 @@ if fall20 > 1e29
   quit 1
 end
 
-* OUT must have settled near 0.6 V before the falling edge, or the fall is not a 0.6 to 0.1 V step.
+* SETTLING
+* OUT must be still and near its final value before each edge and at the end. A limit cycle
+* fails the run here, so no slew or overshoot figure is printed for it.
 let before_fall = 1e30
+let ripple_high = 1e30
+let after_fall = 1e30
+let ripple_low = 1e30
 meas tran before_fall find v(out) at=15.9u
-if abs(before_fall - 0.6) > 0.05
+meas tran ripple_high pp v(out) from=15u to=15.9u
+meas tran after_fall find v(out) at=21.9u
+meas tran ripple_low pp v(out) from=21u to=21.9u
+if abs(before_fall - 0.6) > 0.02
   echo "slew: OUT not settled before the falling edge"
   quit 1
 end
-
-let srrise = 0.3 / (rise80 - rise20) / 1e6
-let srfall = 0.3 / (fall20 - fall80) / 1e6
-let overshoot = 1e30
-meas tran overshoot max v(out) from=10u to=16u
-if overshoot > 1e29
+if ripple_high > 0.002
+  echo "slew: OUT still moving before the falling edge"
   quit 1
 end
-let overshoot_mv = (overshoot - 0.6) * 1000
+if abs(after_fall - 0.1) > 0.02
+  echo "slew: OUT not settled after the falling edge"
+  quit 1
+end
+if ripple_low > 0.002
+  echo "slew: OUT still moving after the falling edge"
+  quit 1
+end
+
+* FIGURES
+let srrise = 0.3 / (rise80 - rise20) / 1e6
+let srfall = 0.3 / (fall20 - fall80) / 1e6
+let peak = 1e30
+let dip = 1e30
+meas tran peak max v(out) from=10u to=16u
+meas tran dip min v(out) from=16u to=22u
+if peak > 1e29
+  quit 1
+end
+if dip > 1e29
+  quit 1
+end
+let overshoot_rise = (peak - before_fall) * 1000
+let overshoot_fall = (after_fall - dip) * 1000
 echo "sr_rise_v_us = $&srrise"
 echo "sr_fall_v_us = $&srfall"
-echo "overshoot_rise_mv = $&overshoot_mv"
+echo "overshoot_rise_mv = $&overshoot_rise"
+echo "overshoot_fall_mv = $&overshoot_fall"
 .endc
 .end

@@ -13,28 +13,26 @@ xmt_6 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd
 xmts CS EN_N TS VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half a tail unit, so its own leakage stays small
 
 * INPUT PAIR
-* 1.25/4 units, 6:3 split (alpha 2/3), 45 um2 a side, about 2.3 mV input-referred sigma from the pair
-* The units are long and narrow on purpose. The high V_SG keeps the pair out of triode at 0.05 V
-* and lifts the node-A ceiling that sets the fall slew. A larger pair lowers sigma but starts a
-* limit cycle after large steps (buffer-limit-cycle.md), so the pair is unchanged.
-xm1a_1 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1a_2 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1a_3 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1a_4 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1a_5 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1a_6 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1b_1 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1b_2 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm1b_3 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_1 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_2 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_3 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_4 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_5 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2a_6 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2b_1 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2b_2 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xm2b_3 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* 1.75/5.6 units, 6:3 split (alpha 2/3), 88 um2 a side to lower the offset sigma
+* The units are long and narrow on purpose. The high V_SG keeps the pair out of triode at 0.05 V.
+xm1a_1 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1a_2 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1a_3 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1a_4 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1a_5 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1a_6 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1b_1 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1b_2 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm1b_3 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_1 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_2 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_3 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_4 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_5 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2a_6 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2b_1 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2b_2 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm2b_3 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * NL-NCM LEFT
 * 6/1 units, weak inversion at 0.3 to 0.6 uA. L = 1 doubles the gate area at the same W/L,
@@ -88,32 +86,30 @@ xm12b_7 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.
 xm12b_8 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT BRANCHES
-* 4/0.5 units, K1 of 3.3 (M5) and 2.7 (M6) by W/L. The small gate area on node A buys phase margin,
-* and the fall slew at fs_hot is still 3.7 V/us. The 5:4 skew centres the error that is left
-* over the 0.05 to 0.6 V range.
-xm5_1 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_2 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_3 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_4 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_5 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6_1 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6_2 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6_3 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6_4 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* K1 of 3.1 (M5) and 2.7 (M6) by W/L. L = 0.6 narrows the spread of the error over the input
+* range and lowers the M5/M6 share of sigma. Longer units or a larger K1 cost phase margin
+* at 0.6 V. The M6 unit is 10 % wider than the M5 unit to centre the error at fs_hot.
+xm5_1 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm5_2 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm5_3 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm5_4 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm5_5 OUT A1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm6_1 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.83 nf=1 ad=1.4007 as=1.4007 pd=10.24 ps=10.24
+xm6_2 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.83 nf=1 ad=1.4007 as=1.4007 pd=10.24 ps=10.24
+xm6_3 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.83 nf=1 ad=1.4007 as=1.4007 pd=10.24 ps=10.24
+xm6_4 E6 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.6 w=4.83 nf=1 ad=1.4007 as=1.4007 pd=10.24 ps=10.24
 * M6 cascode with its gate on CS. E6 then sits near OUT + V_SG(pair) - V_GS(MC6), so M6 works at
 * about the drain voltage of M5 and most of their DIBL and triode error cancels.
-* Its width sets E6 and also limits the rise current. Two units started a limit cycle at tt.
+* Two units put E6 closer to OUT at 0.05 V than four did, which narrows the error spread.
 xmc6_1 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc6_2 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc6_3 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc6_4 G34 CS E6 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1, L = 2 to hold the M3/M4 drain-voltage error near 10 %
-xm3_1 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3_2 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3_3 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4_1 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4_2 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4_3 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:1, 94 um2 each for matching. L = 2.8 holds the M3/M4 drain-voltage error near 10 %.
+xm3_1 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm3_2 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm3_3 G34 G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm4_1 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm4_2 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm4_3 OUT G34 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2.8 w=11.2 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
 
 * NODE-A BLEED
 * About 36 nA out of A1 and A2 at tt, so that node A cannot float high when INP wakes near VDD.
@@ -122,6 +118,13 @@ xmbp BL VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.1218 as=0.1
 xmbn BL BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmba A1 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbb A2 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NODE-A CEILING
+* The diodes carry about 15 nA (A1) and 28 nA (A2) at rest and the whole pair current after a large
+* step. That bounds the node-A swing, and with it the output current and the recovery time of the node.
+* Without them A1 or A2 ran up to the pair's common source and the buffer entered a limit cycle.
+xda1 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weaker than A2, the fall slew at fs_hot needs the headroom
+xda2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=3 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sets the rising overshoot
 
 * POWER-DOWN CLAMPS
 * minimum-area switches, L = 0.5 to keep their off leakage out of node A

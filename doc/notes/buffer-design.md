@@ -16,9 +16,10 @@ gs_buf is the class-AB NL-NCM unity-gain buffer that drives OUT from SENSE. It i
 ## Circuit
 
 - The tail is six VBT units (MT) in series with a 2/1 switch (MTS) that EN_N opens in power-down.
-- The split pair M1A, M1B (gate INP) and M2A, M2B (gate INN) is 6:3 units of 1.25/4 with the n-well at VDD.
+- The split pair M1A, M1B (gate INP) and M2A, M2B (gate INN) is 6:3 units of 1.75/5.6 with the n-well at VDD.
 - Left half: M1A feeds node A1 (gates of M7 and M5). M2B feeds the M9B diode at D1. M9A sinks its copy from A1 through M11A (source C1), and M11B stacks on M7, whose drain is B1. V_DS7 is therefore V(B1). The right half is the same with M2A, M1B, M10, M12 and M8, and nodes A2, D2, C2 and B2.
 - M5 sinks from OUT. M6 drives the M3 diode at node G34 through the cascode MC6, and M4 mirrors it into OUT. The gate of MC6 is CS, so its source E6 follows OUT and M6 works at about the drain voltage of M5 (buffer-error-attempt-2.md).
+- A diode-connected NMOS on each node A (0.84/8 on A1, 0.84/3 on A2) sets a ceiling on the node-A swing after a large step. It removes the limit cycle of the earlier designs (buffer-limit-cycle.md).
 - Two 0.42/4 sinks take about 36 nA from A1 and A2. They keep node A from floating high when INP wakes near VDD (buffer-open-sensor-current.md).
 - Wire estimates of 10 fF on A1 and A2 and 30 fF on OUT are placed as plain capacitors.
 
@@ -30,7 +31,7 @@ In power-down EN_N turns on NMOS clamps from A1, A2, D1, D2, OUT, CS (the MC6 ga
 |---|---|---|
 | buferr | err_mv (OUT minus the source value, mean of 26 to 30 us after EN) | vin |
 | pm | pm_deg, loop_gain_db, ugf_mhz (loop opened at INN with 1 TH and 1 TF) | vin, cload |
-| slew | sr_rise_v_us, sr_fall_v_us (20 to 80 %), overshoot_rise_mv | 0.1 to 0.6 V step through 1 kOhm |
+| slew | sr_rise_v_us, sr_fall_v_us (20 to 80 %), overshoot_rise_mv, overshoot_fall_mv (from the settled level) | 0.1 to 0.6 V step through 1 kOhm, and back |
 | buf_op | vds7_mv, vds8_mv, va1_v, i_buf_ua (enabled), i_buf_pd_na (EN low) | INP at 0.3 V |
 
-Results are in buffer-results.md.
+The slew bench fails a run in which OUT has not settled within 20 mV, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end, so a limit cycle gives no figure. Results are in buffer-results.md.

@@ -16,4 +16,28 @@ At x = 2.5 the buffer latched instead, and buf_op read 140 to 182 uA at tt, ss_c
 
 A pair of small NMOS devices from CS to VSS, gated by A1 and A2, limits the node-A swing by taking tail current away once a node A rises. With 0.42/2 devices the overshoot fell to 160 to 350 mV and the slowest slew was 3.0 V/us (slew, five corners). With 0.75/1 devices the overshoot fell to 110 to 190 mV, but the rise slew dropped to 2.3 V/us at sf_cold. The ceiling did not make the larger pair safe. With 1.75/5.6 pair units and the 0.42/2 ceiling, sample 3 of a 30-sample buferr run at fs_hot and 0.6 V stayed in the limit cycle (OUT from 0.2 to 1.0 V), so this fix was not kept.
 
-We have not found a fix for the cause. Until one is found, every change that adds capacitance to node A, D1, D2 or G34 or raises the current gain must be checked with the slew bench at all five corners and with a buferr mismatch run at 0.6 V. The wake rows on the extracted buffer should be read with this in mind.
+## Mechanism
+
+A scratch copy of the slew deck that saves the internal nodes was run at tt on the second-attempt design. After the 0.1 to 0.6 V step the INN half of the pair takes the whole tail.
+
+- M2A charges A2 with about 2.3 uA. M1B is off, so D2 loses its current and M12A and M12B, the only discharge path of A2, turn off with it. A2 rises to 0.90 V.
+- M2B feeds D1 with its full share, and M11A and M11B pull A1 down to 0.08 V, which cuts M5 and M7 off.
+- M6 then pulls G34 down to 0.46 V. The supply current reaches 580 uA and OUT slews at up to 14 V/us.
+- Once OUT passes INP, A2 can only fall after D2 has current again, and A1 must be recharged from 0.08 V by M1A. Both take about 60 ns, OUT runs on to 1.018 V, and the same sequence then runs the other way.
+
+The output current rises steeply with the node-A excursion, while the current that moves node A is bounded by the tail. The loop around node A, M5/M6 and the M3/M4 mirror therefore has more gain and more delay the larger the swing. In that run the period was near 260 ns, and the overshoot fell only from 418 to 337 mV over the first four cycles.
+
+## Fix
+
+A diode-connected nfet_01v8 on each node A (0.84/8 on A1, 0.84/3 on A2) now sets the ceiling. At rest they carry about 15 and 28 nA. After a step the diode on the rising node takes up to 1.2 to 1.4 uA, most of the pair current (scratch slew, tt and fs_hot), so the output current and the distance node A must travel back are both bounded. In the scratch slew run at tt A2 peaked at 0.75 V and G34 fell only to 0.81 V, and OUT peaked at 0.69 V. The A1 diode is the weaker one because the fall slew at fs_hot is limited by the A1 headroom.
+
+With the diodes, pairs of 1.5/4.8 and 1.75/5.6 units settle after the step at every corner that was run (buffer-error-attempt-3.md). The slew bench now fails a run in which OUT is not within 20 mV of its final level, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end.
+
+| slew, samples 0 | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| overshoot_rise_mv, second attempt | 421 | 347 | 453 | 450 | 304 |
+| overshoot_fall_mv, second attempt | 93 | 99 | 72 | 0 | 100 |
+| overshoot_rise_mv, with the ceiling | 90 | 78 | 94 | 127 | 59 |
+| overshoot_fall_mv, with the ceiling | 85 | 91 | 68 | 4 | 88 |
+
+The falling node is not yet bounded. A1 still drops to about 0.05 V on the rising edge, so M5 and M7 are cut off and must recover before the output current reverses. Any change that adds capacitance to node A, D1, D2 or G34 or raises the current gain should still be checked with the slew bench at all five corners.
