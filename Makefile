@@ -1,18 +1,25 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE_RUN := build/signoff/goldcrest.sim.wake/spec/wake
 
 .PHONY: run test pytest signoff pending gmid clean
 
+# PYTHON PACKAGES
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # TYPICAL WAKE-UP
-run:
+run: $(VENV)/ready
 	signoff sim signoff/goldcrest.toml wake --corner tt --at high_range=0 --at rsensor=30k
 	$(PYTHON) tools/plot_wake.py $(WAKE_RUN) build/wake_tt.png
 
 # CI
 test: pytest signoff pending
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -25,7 +32,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-gmid:
+gmid: $(VENV)/ready
 	$(PYTHON) tools/gmid.py --out doc/gmid
 
 clean:

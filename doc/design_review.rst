@@ -3,7 +3,7 @@ Design review
 
 The plan was read before any design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, DR1 to DR17, each with its failing case. A second reading of the revised plan added DR18 and DR19, and each was simulated here before it was fixed. Every fix is in the circuits as they stand. No limit was eased.
 
-The result column gives the state of the covering rows in the last whole ``signoff run signoff/goldcrest.toml`` on the schematic, and names the rows that are still open. Rows judged on extracted transistors run on the schematic until the buffer is drawn.
+The result column gives the state of the covering rows in the whole ``signoff run signoff/goldcrest.toml`` on commit 92a3cc1, on the schematic, and names the rows that are still open. Rows judged on extracted transistors run on the schematic until the buffer is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -26,13 +26,13 @@ The result column gives the state of the covering rows in the last whole ``signo
      - blocks wake_100u and wake_10u
      - A 1:5 NMOS copy feeds a 5U PMOS diode, with five times the gm and slew current on VBP.
      - exc_10u, exc_100u and wake_100u at every corner
-     - met (exc worst 2.36 %, wake_100u worst 18.6 us at fs_hot)
+     - met (exc worst 2.36 %, wake_100u worst 18.8 us at fs_hot)
    * - DR3
      - Near V_DS7 = Vt the paper's eqs. (6) and (12) give A_I near 7 and a node-A pole near 0.55 gm7/C_A, about 33 degrees at 5 pF for a node A sized by the old rule.
      - blocks phase_margin
-     - Budget from eqs. (6), (12) and (13), short NMOS channels. The simulated A_I is 4.3 and C_A about 150 fF.
+     - Budget from eqs. (6), (12) and (13) with short NMOS channels, then K1 and x set by the pm testbench. The hand calculation and its comparison with the simulation are in the buffer notes.
      - phase_margin at 5, 20 and 50 pF, 0.05 and 0.6 V, every corner
-     - met on the schematic (worst 63 degrees); the extracted buffer is not drawn yet
+     - met on the schematic (worst 65 degrees at ff_hot); the extracted buffer is not drawn yet
    * - DR4
      - M11A puts M9A at the triode edge of M7, so M9A sinks about 0.73 of M9B's current and V_DS7 falls to about 15 mV.
      - risks phase_margin and buffer_error
@@ -44,19 +44,19 @@ The result column gives the state of the covering rows in the last whole ``signo
      - blocks slew_fall
      - M5 and M6 are wide, short devices sized at the fs_hot ceiling, and the pair is long with its n-well at VDD.
      - slew_fall at every corner
-     - met on the schematic (worst 6.1 V/us at fs_hot)
+     - met on the schematic (worst 3.15 V/us at fs_hot)
    * - DR6
      - The kit's sf is fast NMOS with slow PMOS, so the plan's sf_cold was the best case for pair headroom; the worst is the kit's fs at 85 C and 1.62 V.
      - risks buffer_error and slew_fall
      - Corners tt, ss_cold, ff_hot, fs_hot and sf_cold.
      - every row at the five corners; buffer_error at 0.05 V at fs_hot
-     - buffer_error missed at fs_hot (listed)
+     - met (buffer_error worst 10.7 mV at fs_hot and 0.6 V)
    * - DR7
      - The separate cascode bias diode conducts 1.2 to 4 uA in power-down with its gate clamped to VSS.
      - blocks pd_current
      - No separate cascode bias line. Each U cell has a self-biased cascode on VBP.
      - pd_current at every corner, 1.62 and 1.98 V, both ranges
-     - met (worst 53 nA at fs_hot)
+     - met (worst 53.7 nA at fs_hot)
    * - DR8
      - At wake the cascode line lags the VBP diode, VBP undershoots and the excitation overshoots.
      - risks wake_100u and model_wake
@@ -80,7 +80,7 @@ The result column gives the state of the covering rows in the last whole ``signo
      - risks buffer_error at 0.6 V
      - A low-overdrive tail line VBT.
      - buffer_error at 0.6 V at sf_cold
-     - missed (listed)
+     - met (8.7 mV at sf_cold and 0.6 V)
    * - DR12
      - model_wake has only a max, so a signed error of -40 % would meet it.
      - minor
@@ -92,7 +92,7 @@ The result column gives the state of the covering rows in the last whole ``signo
      - blocks wake_100u
      - Short cascode at least ten times wider (W=30 L=0.35 on a W=3 L=12 main device).
      - wake_100u at every corner
-     - met (sf_cold 9.2 us, worst fs_hot 18.6 us)
+     - met (sf_cold 9.4 us, worst fs_hot 18.8 us)
    * - DR14
      - At sf_cold a 1:5 copy near its saturation edge adds 0.2 to 0.6 % and takes the excitation to about 3.2 %.
      - risks exc_10u and exc_100u
@@ -110,7 +110,7 @@ The result column gives the state of the covering rows in the last whole ``signo
      - minor
      - Budget corrected. The buffer tail also has a series switch, and the idle range cells an NMOS switch to SENSE.
      - pd_current at every corner
-     - met (53 nA at fs_hot, 1.98 V)
+     - met (53.7 nA at fs_hot, 1.98 V)
    * - DR17
      - The first corner set paired VTH extremes with the wrong resistor corners.
      - minor

@@ -1,6 +1,6 @@
 # goldcrest-sense
 
-goldcrest-sense is a duty-cycled front end for the battery-thermistor channel of a SKY130 power-management chip. A cascoded PMOS source excites the sensor with 10 or 100 times a 1 uA reference, a class-AB NL-NCM unity-gain buffer drives the 20 pF sampling capacitor of the housekeeping ADC, and a five-transistor comparator flags an open sensor. In power-down a bias block clamps every node, and the channel draws a few nanoamps. After EN rises, OUT must hold within 0.6 mV of its final value within 10 us in the 10 uA range.
+goldcrest-sense is a duty-cycled front end for the battery-thermistor channel of a SKY130 power-management chip. A cascoded PMOS source excites the sensor with 10 or 100 times a 1 uA reference, a class-AB NL-NCM unity-gain buffer drives the 20 pF sampling capacitor of the housekeeping ADC, and a five-transistor comparator flags an open sensor. In power-down a bias block clamps every node, and the channel draws under 60 nA at every corner. After EN rises, OUT must hold within 0.6 mV of its final value within 10 us in the 10 uA range.
 
 Every block is transistor level on the sky130A kit: nfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1. Nothing is drawn yet, so every figure below comes from the schematic.
 
@@ -25,7 +25,7 @@ Every block is transistor level on the sky130A kit: nfet_01v8, pfet_01v8_lvt, re
 | OUT | analog out | buffered SENSE; held at VSS when disabled |
 | OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 when disabled. Valid 6 us after EN rises |
 
-OPEN is held low until EN_D rises, which happens only after VTH has settled (3.4 to 4.7 us after EN at the five corners, bias testbench). RANGE may change while the channel is enabled, and the channel then settles as after a wake-up.
+OPEN is held low until EN_D rises, which happens only after VTH has settled (3.4 to 4.7 us after EN at the five corners, bias testbench). RANGE is expected to be static while EN is high. A change while enabled settled as after a wake-up in the one run made of it (tt).
 
 ## Blocks
 
@@ -37,9 +37,40 @@ OPEN is held low until EN_D rises, which happens only after VTH has settled (3.4
 | spice/gs_comp.spice | five-transistor comparator with output and mirror clamps, and two inverters |
 | spice/goldcrest_sense.spice | the channel, wiring the four blocks |
 
-Sizes come from the gm/ID tables in doc/gmid/ (tools/gmid.py). The design notes, including the buffer's hand calculation and every design failure met so far, are in doc/notes/. The design review and its covering runs are in doc/design_review.rst.
+doc/gmid/ holds gm/ID tables of both device types at the five corners (tools/gmid.py), which the sizes draw on. The buffer was first sized from a quick sweep of its own. The design notes, including the buffer's hand calculation and every design failure met so far, are in doc/notes/. The design review and its covering runs are in doc/design_review.rst.
 
-RESULTS_TABLE
+## Results
+
+Every figure comes from one whole `signoff run signoff/goldcrest.toml`, started by .ci/run on a clean clone of commit 92a3cc1 (2026-12-25, 16.7 minutes on 8 cores), and every figure is from the schematic, because nothing is drawn yet. The rows that the specification judges on the extracted buffer (wake, phase margin, slew) therefore still stand on the schematic, and the model row has no model yet. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at each corner. The typical column is the worst condition at tt, and the worst column the figure nearest its limit over the five corners.
+
+| Row | Limit | Typical (tt) | Worst | Worst at | Source |
+|---|---|---|---|---|---|
+| wake_10u | at most 10 us | 7.09 us | 7.82 us | fs_hot, 60 kOhm | schematic |
+| wake_100u | at most 25 us | 12.3 us | 18.8 us | fs_hot, 6 kOhm | schematic |
+| buffer_error | within 12 mV | -9.05 mV | -10.7 mV | fs_hot, 0.6 V | schematic |
+| exc_10u | within 3 % | 2.03 % | -2.36 % | sf_cold, SENSE at 0.6 V | schematic |
+| exc_100u | within 3 % | 1.87 % | -2.29 % | sf_cold, SENSE at 0.6 V | schematic |
+| phase_margin | at least 60 deg | 66.1 deg | 65.0 deg | ff_hot, 5 pF, 0.6 V | schematic |
+| slew_rise | at least 2 V/us | 3.91 V/us | 3.13 V/us | sf_cold | schematic |
+| slew_fall | at least 2 V/us | 6.31 V/us | 3.15 V/us | fs_hot | schematic |
+| power_enabled | at most 44 uW | 28.5 uW | (tt only) | tt | schematic |
+| pd_current | at most 200 nA | 0.48 nA | 53.7 nA | fs_hot, 1.98 V, 100 uA range | schematic |
+| open_threshold | 0.8 to 1.0 V | 0.912 V | 0.951 V | fs_hot | schematic |
+| function_tt | func_ok = 1 | 1 | (tt only) | tt | schematic |
+| function | func_ok = 1 | 1 | 1 at every corner | | schematic |
+| model_wake | at most 15 % | not built | not built | | model (pending) |
+| wake_10u_fast (stretch) | at most 3 us | 7.09 us | 7.82 us, missed | fs_hot, 60 kOhm | schematic |
+| noise (stretch) | at most 100 uVrms | 121 uVrms | 125 uVrms, missed | fs_hot, 60 kOhm | schematic, from .noise |
+| vds7 (reported) | one to two thermal voltages | 42.9 mV | 33.8 to 52.2 mV | ss_cold to fs_hot | schematic |
+| open_valid | EN_D at least 0 us after VTH settles | 1.04 us | 0.59 us | sf_cold | schematic |
+| open_valid_time | EN to EN_D at most 6 us | 4.23 us | 4.65 us | fs_hot | schematic |
+| power_open_sensor | at most 44 uW | 20.0 uW | 22.1 uW | ff_hot | schematic |
+
+The last three rows are the project's own, in signoff/goldcrest.toml. They hold the comparator release after VTH and the supply with an open sensor on two wakes (doc/design_review.rst, DR18 and DR19). Power is the VDD pin current less the sensor current, with the 1 uA reference counted as if it came from VDD. The noise row is an estimate from .noise, because ngspice's devices are silent in a transient.
+
+![Typical wake-up](doc/plots/wake_tt_30k.png)
+
+The plot shows EN, SENSE and OUT for a wake-up at tt in the 10 uA range with 30 kOhm (OUT within 0.6 mV after 5.03 us). It was written by `make run` (tools/plot_wake.py, from the wake testbench) and copied to doc/plots/.
 
 ## Running
 
@@ -50,7 +81,7 @@ make run     # the typical wake-up of the whole channel, with build/wake_tt.png 
 make test    # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs the Python packages into build/venv and runs `make test`.
+Both install the Python packages of requirements.txt into build/venv first. `.ci/run` adds the system packages where they are missing and runs `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45, and the sky130A kit under PDK_ROOT. Python 3.11 with numpy, scipy, pytest and matplotlib (requirements.txt) runs the gm/ID tables, the plots and the tests. `signoff run signoff/goldcrest.toml` simulates every testbench at the five corners of the specification and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -1,6 +1,6 @@
 # Output noise above the stretch limit
 
-The noise testbench reads 126 to 130 uVrms at OUT from 10 Hz to 100 kHz at tt (10 uA range, 60 kOhm), against the 100 uVrms stretch limit. We split the total by device with ngspice's per-device noise summary, run on a copy of the generated noise deck at tt.
+The noise testbench reads 121 uVrms at OUT from 10 Hz to 100 kHz at tt and 125 uVrms at fs_hot (10 uA range, 60 kOhm, whole run on commit 92a3cc1), against the 100 uVrms stretch limit. We split the total by device with ngspice's per-device noise summary, run on a copy of the generated noise deck at tt with the first buffer cut, which then read 126 uVrms in all.
 
 | Group | uVrms at OUT |
 |---|---|
