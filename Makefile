@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE_RUN := build/signoff/goldcrest.sim.wake/spec/wake
 
-.PHONY: run test pytest signoff pending gmid clean
+.PHONY: run test pytest signoff pending gmid crossings clean
 
 # PYTHON PACKAGES
 $(VENV)/ready: requirements.txt
@@ -34,6 +34,13 @@ pending:
 
 gmid: $(VENV)/ready
 	$(PYTHON) tools/gmid.py --out doc/gmid
+
+# CORNER CROSSINGS
+CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
+
+crossings:
+	signoff sim sweeps/crossings.toml bias buf_op slew pm wake pd function --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim sweeps/crossings.toml exc buferr comp --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
 
 clean:
 	rm -rf build
