@@ -3,8 +3,10 @@ Open-sensor comparator trip point on gs_bias
 * SUPPLIES AND REFERENCE
 vdd VDD 0 {vdd}
 vcomp VDD_COMP 0 {vdd} ; gs_comp alone, for its own current
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 
 * ENABLE AT 10 US
 ven en_source 0 pwl(0 0 10u 0 10.002u {vdd})
@@ -18,7 +20,7 @@ csense SENSE 0 5p ; sensor pad
 
 * CHANNEL BLOCKS
 xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias
-xcomp VDD_COMP 0 VBN VTH SENSE EN_D OPEN gs_comp
+xcomp VDD_COMP 0 VBN VTH SENSE EN_I EN_N EN_D OPEN gs_comp
 copen OPEN 0 50f ; digital input and wire
 
 .control

@@ -1,15 +1,17 @@
 gs_exc excitation current against the current into IBIAS
 
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_src EN 1k
 vrange range_src 0 {high_range*vdd}
 rrange range_src RANGE 1k
 
 xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias
-xexc VDD 0 VBP EN_I EN_N RANGE SENSE gs_exc
+xexc VDD 0 VBP EN_I EN_N EN_D RANGE SENSE gs_exc
 
 * SENSE HELD AT VSENSE
 csense SENSE 0 5p
@@ -21,13 +23,13 @@ vratio ratio 0 {10 + 90*high_range}
 rratio ratio 0 1meg
 
 .tran 10n 40u
-.save i(vdd) v(IBIAS) v(VBP) v(xbias.copy_mid) v(ratio) i(vsense) @m.xbias.xcopy1_c.msky130_fd_pr__nfet_01v8[vdsat]
+.save i(vdd) i(viref) v(VBP) v(xbias.copy_mid) v(ratio) i(vsense) @m.xbias.xcopy1_c.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 run
 let vbp_fin = -1
 let i_exc = -1
-let v_ibias = -1
+let i_ref = -1
 let n_ratio = -1
 let v_mid = -1
 let vdsat = -1
@@ -36,16 +38,15 @@ let t_exc = -1
 let i_pd = 1
 meas tran i_pd avg i(vdd) from=0.5u to=1u
 meas tran i_exc avg i(vsense) from=36u to=40u
-meas tran v_ibias avg v(IBIAS) from=36u to=40u
+meas tran i_ref avg i(viref) from=36u to=40u
 meas tran vbp_fin avg v(VBP) from=36u to=40u
 meas tran n_ratio avg v(ratio) from=36u to=40u
 meas tran v_mid avg v(xbias.copy_mid) from=36u to=40u
 meas tran vdsat avg @m.xbias.xcopy1_c.msky130_fd_pr__nfet_01v8[vdsat] from=36u to=40u
-if i_exc <= 0 | v_ibias < 0 | vbp_fin < 0 | n_ratio < 5 | v_mid < 0 | vdsat <= 0 | i_pd > 0
+if i_exc <= 0 | i_ref <= 0 | vbp_fin < 0 | n_ratio < 5 | v_mid < 0 | vdsat <= 0 | i_pd > 0
   echo "exc: a measurement failed"
   quit 1
 end
-let i_ref = 1e-6 - v_ibias / 1e9
 let err_pct = (i_exc / (n_ratio * i_ref) - 1) * 100
 let vbp_band = abs(v(VBP) - vbp_fin) - 0.001 * vbp_fin
 let exc_band = abs(i(vsense) - i_exc) - 0.001 * i_exc

@@ -2,8 +2,10 @@ goldcrest-sense whole-channel function sequence
 .csparam vsupply = {vdd}
 
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 
 * EN and RANGE sequence, 5 ns edges through 1 kOhm
 ven ENSRC 0 pwl(0 0
@@ -43,16 +45,16 @@ xdut VDD 0 IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
 .control
 * gear, because trapezoidal ringing in the capacitor currents swamps a nA supply reading
 option method=gear
-save i(vdd) v(en) v(sense) v(out) v(open) v(ibias)
+save i(vdd) i(viref) v(en) v(sense) v(out) v(open)
 tran 2n 280u 0 10n
-linearize i(vdd) v(en) v(sense) v(out) v(open) v(ibias)
+linearize i(vdd) i(viref) v(en) v(sense) v(out) v(open)
 
 define wmean(vec, ta, tb) mean(vec*((time ge ta) and (time le tb)))/mean((time ge ta) and (time le tb))
 define wmax(vec, ta, tb) vecmax(vec*((time ge ta) and (time le tb)))
 define larger(pa, pb) (pa gt pb)*pa + (pa le pb)*pb
 define wmin(vec, ta, tb) vecmin(vec*((time ge ta) and (time le tb)) + 1e3*((time lt ta) or (time gt tb)))
 
-let i_ref = 1u - wmean(v(ibias), 15u, 20u)/1g
+let i_ref = wmean(i(viref), 15u, 20u)
 let low = 0.3*vsupply
 let high = 0.7*vsupply
 
@@ -86,7 +88,7 @@ let ok_open_wake = (wmin(v(open), 212u, 215u) gt high) and (wmin(v(open), 247u, 
 * SUPPLY WITH THE SENSOR OPEN, FIRST AND SECOND WAKE
 let i_open1_ua = -wmean(i(vdd), 205u, 214u)*1e6
 let i_open2_ua = -wmean(i(vdd), 240u, 249u)*1e6
-let p_open_uw = vsupply*(larger(i_open1_ua, i_open2_ua) + i_ref*1e6)
+let p_open_uw = vsupply*larger(i_open1_ua, i_open2_ua)
 let ok_open_power = p_open_uw le 44
 
 * POWER-DOWN

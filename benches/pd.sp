@@ -1,7 +1,9 @@
 goldcrest-sense power-down supply current
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 
 * wake, then power down at 31 us
 ven ENSRC 0 pwl(0 0 1u 0 1.005u {vdd} 31u {vdd} 31.005u 0)

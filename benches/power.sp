@@ -2,8 +2,10 @@ goldcrest-sense enabled supply power, 10 uA range, 30 kOhm
 .csparam vsupply = {vdd}
 
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 ven ENSRC 0 pwl(0 0 1u 0 1.005u {vdd})
 ren ENSRC EN 1k
 vrange RANGESRC 0 0
@@ -19,18 +21,17 @@ xdut VDD 0 IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
 .control
 * gear, because trapezoidal ringing in the capacitor currents swamps a nA supply reading
 option method=gear
-save i(vdd) v(sense) v(ibias)
+save i(vdd) v(sense)
 tran 2n 40u 0 10n
-linearize i(vdd) v(sense) v(ibias)
+linearize i(vdd) v(sense)
 
 * average over 30 to 40 us, after the wake-up
 let window = time ge 30u
 let i_supply = -mean(i(vdd)*window)/mean(window)
 let i_sensor = mean(v(sense)*window)/mean(window)/30k
 
-* the reference is counted as if it came from VDD
-let i_reference = 1u - mean(v(ibias)*window)/mean(window)/1g
-let p_en_uw = vsupply*(i_supply + i_reference - i_sensor)*1e6
+* the reference comes from VDD, so the supply reading already holds it
+let p_en_uw = vsupply*(i_supply - i_sensor)*1e6
 let i_supply_ua = i_supply*1e6
 echo "p_en_uw = $&p_en_uw"
 echo "i_supply_ua = $&i_supply_ua"

@@ -2,8 +2,10 @@ slew: gs_buf rising and falling edges of a 0.1 to 0.6 V step into 20 pF
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 ven ENS 0 pwl(0 0 1u 0 1.005u {vdd})
 ren ENS EN 1k
 xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias

@@ -11,8 +11,14 @@ xen_p2 EN_I EN_N VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 
 * Each VBN unit carries a cascode (nfet_01v8 W=20 L=0.5, gate on VBN), so the
 * main device sees the same drain voltage in the diode and in every copy.
 xref_m ref_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long and narrow, 0.5 % sigma on the 1:5 copy
-xref_c IBIAS VBN ref_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, sets the main drain near 0.2 V
-xrvbn IBIAS VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1 ; diode tie, the ports cannot share a net
+xref_c ref_in VBN ref_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, sets the main drain near 0.2 V
+xrvbn ref_in VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1 ; diode tie
+
+* REFERENCE SWITCH
+* Opens the pin in power-down, so the chip's reference stops at its compliance instead of
+* flowing to VSS. At ss_cold its source sits near 0.86 V with the gate at 1.62 V, so it
+* passes 1 uA in weak inversion. W=10 dropped 0.5 V there, W=100 drops 5 mV.
+xref_sw IBIAS EN_I ref_in VSS sky130_fd_pr__nfet_01v8 l=0.5 w=100 ad=29 as=29 pd=200.58 ps=200.58
 cw_vbn VBN VSS 50f ; wire estimate
 
 * 1:5 COPY INTO VBP
@@ -81,7 +87,7 @@ xdel_p2 EN_D rampb VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.1
 
 * POWER-DOWN CLAMPS
 * Long channels keep the off clamps from leaking into the bias lines.
-xcl_ibias IBIAS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_ref ref_in EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl_vbn VBN EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl_vbp VBP EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; its off leakage subtracts from the diode
 xcl_vbt VBT EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42

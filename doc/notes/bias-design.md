@@ -6,7 +6,7 @@ gs_bias turns the 1 uA pushed into IBIAS into the bias lines of the channel, buf
 
 | Port | Direction | Enabled | Power-down (EN low) |
 |---|---|---|---|
-| IBIAS | input | drain of the reference diode, 0.81 to 0.86 V | clamped to VSS, carries the reference |
+| IBIAS | input | reaches the reference diode through a switch, 0.81 to 0.87 V | open, the chip's reference stops at its compliance |
 | EN | input | high | low |
 | EN_I | output | VDD | VSS |
 | EN_N | output | VSS | VDD |
@@ -19,6 +19,7 @@ gs_bias turns the 1 uA pushed into IBIAS into the bias lines of the channel, buf
 ## Circuit
 
 - The VBN unit is an nfet_01v8 of W=2, L=20 with a cascode of W=20, L=0.5 whose gate is also on VBN. The main device then sits at the same drain voltage, about 0.2 to 0.3 V, in the diode and in every copy, so the copies do not follow the voltage at their outputs. A copy taken by another block must include the cascode.
+- IBIAS reaches the diode through an nfet_01v8 switch (W=100, L=0.5, gate EN_I), whose source sits at the diode's drain voltage. In power-down the switch opens and a clamp holds the diode side at VSS, so the chip's reference is not sunk. The switch is sized for ss_cold (see "IBIAS switch for power-down").
 - Five VBN units pull 5 uA from a diode of five U cells, which sets VBP. A U cell is a pfet_01v8_lvt of W=3, L=12 with a cascode of W=30, L=0.35, both gates on the line.
 - One VBN unit feeds the VBT diode, two units of pfet_01v8_lvt W=4, L=1.
 - VTH is the gate-source voltage of an nfet_01v8 diode of W=1, L=10, fed 1 uA near its zero-temperature-coefficient point, plus about 50 mV across a res_high_po of L=54 um. A 0.8 pF MIM capacitor filters it.
@@ -30,18 +31,17 @@ Wire estimates of 50 fF on VBN and 100 fF on VBP are placed as plain capacitors.
 
 ## Results
 
-All figures are from the bias bench with samples 0. EN rises at 2 us, t_vth_us is EN to VTH within 5 mV of its final value, and t_en_d_us is EN to EN_D at VDD/2. i_en_ua is the VDD current enabled, without the reference. i_pd_na is the VDD current with EN low.
+All figures are from the bias bench with samples 0, with the chip's reference modelled as a pfet_01v8_lvt mirror output from VDD. EN rises at 2 us, t_vth_us is EN to VTH within 5 mV of its final value, and t_en_d_us is EN to EN_D at VDD/2. i_en_ua is the VDD current enabled, which now includes the 1 uA reference. i_pd_na is the VDD current with EN low. ibias_pin_v is the pin voltage while enabled.
 
-| Corner | VBN (V) | VBP (V) | VBT (V) | VTH (V) | t_vth_us | t_en_d_us | en_d_margin_us | i_en_ua | i_pd_na |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.837 | 0.921 | 1.335 | 0.905 | 3.20 | 4.23 | 1.04 | 9.00 | 0.03 |
-| ss_cold | 0.864 | 0.602 | 0.942 | 0.941 | 3.23 | 4.08 | 0.84 | 8.98 | 0.02 |
-| ff_hot | 0.812 | 1.232 | 1.703 | 0.868 | 3.18 | 4.30 | 1.13 | 9.02 | 0.97 |
-| fs_hot | 0.863 | 0.916 | 1.400 | 0.944 | 3.59 | 4.65 | 1.06 | 9.02 | 2.59 |
-| sf_cold | 0.814 | 0.556 | 0.888 | 0.868 | 2.81 | 3.40 | 0.59 | 8.98 | 0.02 |
-| fs_hot, 1.98 V | 0.863 | 1.275 | 1.760 | 0.945 | 3.59 | 5.20 | 1.62 | 9.03 | 2.66 |
+| Corner | VBN (V) | VBP (V) | VBT (V) | VTH (V) | t_vth_us | t_en_d_us | en_d_margin_us | i_en_ua | i_pd_na | ibias_pin_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.837 | 0.921 | 1.335 | 0.905 | 3.07 | 3.97 | 0.90 | 10.01 | 0.04 | 0.838 |
+| ss_cold | 0.863 | 0.602 | 0.943 | 0.940 | 3.17 | 3.98 | 0.81 | 9.95 | 0.02 | 0.868 |
+| ff_hot | 0.812 | 1.231 | 1.702 | 0.869 | 3.00 | 3.88 | 0.88 | 10.06 | 1.46 | 0.812 |
+| fs_hot | 0.863 | 0.916 | 1.400 | 0.944 | 3.52 | 4.45 | 0.93 | 10.02 | 2.78 | 0.864 |
+| sf_cold | 0.814 | 0.556 | 0.888 | 0.868 | 2.74 | 3.26 | 0.52 | 9.95 | 0.02 | 0.814 |
 
-The enabled current is 5 uA for VBP, 1 uA for VBT and 1 uA for each local line and its cell, about 9 uA from VDD plus the 1 uA reference.
+The enabled current is 5 uA for VBP, 1 uA for VBT, 1 uA for each local line and its cell, and the 1 uA reference, about 10 uA from VDD.
 
 ## Not covered
 
