@@ -9,23 +9,25 @@ gs_exc sources 10 or 100 times the current into IBIAS from 100 U cells, identica
 | VBP | input | gate line from gs_bias |
 | EN_I | input | high when enabled |
 | EN_N | input | not used inside gs_exc |
+| EN_D | input | delayed enable from gs_bias; closes the range output switch |
 | RANGE | input | 0 selects 10 uA, 1 selects 100 uA |
 | SENSE | output | excitation current into the sensor pad |
 
 ## Circuit
 
 - Ten cells have their gates on VBP and their drains on SENSE, so they are on whenever VBP is biased.
-- Ninety cells have their gates on a gate bus and their drains on a node range_out. A NAND of RANGE and EN_I and an inverter make the select signal. With it high, a transmission gate ties the gate bus to VBP and an nfet_01v8 switch (W=20, L=0.5) connects range_out to SENSE. With it low, a PMOS pulls the gate bus to VDD and the switch is open, which stops the leakage of the idle cells (see exc-range-leakage.md).
+- Ninety cells have their gates on a gate bus and their drains on a node range_out. A NAND of RANGE and EN_I and an inverter make the select signal. With it high, a transmission gate ties the gate bus to VBP. With it low, a PMOS pulls the gate bus to VDD.
+- An nfet_01v8 switch (W=20, L=0.5) connects range_out to SENSE. It has its own select, a NAND of RANGE and EN_D, so it closes about 4 us after EN. While the channel is enabled and the switch is open, two series nfet_01v8 (W=10, L=0.5) clamp range_out to VSS. In power-down both are open, which stops the leakage of the idle cells (see exc-range-leakage.md), and the clamp empties range_out before the switch closes (see "SENSE overshoot at wake in the 100 uA range").
 - The off PMOS of the transmission gate and the gate-bus pull-up leak into VBP, so both have L=2.
-- Wire estimates are 200 fF on the gate bus and 150 fF on SENSE.
+- Wire estimates are 200 fF on the gate bus, 100 fF on range_out and 150 fF on SENSE.
 
 ## Exc bench
 
-The exc bench drives gs_bias and gs_exc from the bench reference, holds SENSE at vsense through 10 ohm and measures the current in that source. EN rises at 1 us, and the figures are averages over 36 to 40 us.
+The exc bench drives gs_bias and gs_exc from the bench model of the chip's reference (a pfet_01v8_lvt mirror output from VDD), holds SENSE at vsense through 10 ohm and measures the current in that source. EN rises at 1 us, and the figures are averages over 36 to 40 us.
 
 | Figure | Definition |
 |---|---|
-| err_pct | excitation current over N times (1 uA - V(IBIAS)/1 GOhm), less 1, in percent (N = 10 or 100) |
+| err_pct | excitation current over N times the current measured into IBIAS, less 1, in percent (N = 10 or 100) |
 | copy_margin_mv | drain-source voltage of the 1:5 copy cascode (VBP to copy_mid) minus its VDSAT from the model |
 | t_vbp_us | EN to VBP within 0.1 % of its final voltage |
 | t_exc_us | EN to the excitation current within 0.1 % of its final value |
@@ -35,25 +37,27 @@ A run takes about 6 s.
 
 ## Results at samples 0
 
+These runs use the reference switch of W=100 and the delayed range output switch.
+
 | Corner | err_pct 10 uA, 0 V | 10 uA, 0.6 V | 100 uA, 0 V | 100 uA, 0.6 V | copy_margin_mv |
 |---|---|---|---|---|---|
 | tt | 0.20 | 0.12 | 0.20 | 0.12 | 606 |
-| ss_cold | -0.02 | -0.13 | -0.03 | -0.14 | 342 |
-| ff_hot | 0.40 | 0.33 | 0.39 | 0.32 | 870 |
-| fs_hot | 0.23 | 0.12 | 0.17 | 0.05 | 552 |
+| ss_cold | -0.02 | -0.13 | -0.02 | -0.14 | 343 |
+| ff_hot | 0.39 | 0.32 | 0.38 | 0.31 | 869 |
+| fs_hot | 0.22 | 0.12 | 0.16 | 0.04 | 552 |
 | sf_cold | -0.05 | -0.16 | -0.05 | -0.16 | 300 |
 
 Settling after EN, SENSE at 0.6 V:
 
 | Corner | t_vbp_us, 10 uA | t_exc_us, 10 uA | t_vbp_us, 100 uA | t_exc_us, 100 uA |
 |---|---|---|---|---|
-| tt | 3.39 | 3.97 | 10.08 | 12.17 |
-| ss_cold | 3.19 | 3.61 | 8.66 | 9.84 |
-| ff_hot | 3.53 | 4.24 | 11.04 | 14.46 |
-| fs_hot | 3.77 | 4.36 | 13.84 | 18.43 |
-| sf_cold | 3.13 | 3.52 | 8.21 | 9.25 |
+| tt | 3.53 | 4.26 | 9.84 | 11.91 |
+| ss_cold | 3.38 | 3.88 | 8.59 | 9.76 |
+| ff_hot | 3.55 | 4.43 | 10.64 | 14.10 |
+| fs_hot | 3.97 | 4.67 | 13.68 | 18.30 |
+| sf_cold | 3.30 | 3.78 | 8.09 | 9.13 |
 
-The power-down current of gs_bias and gs_exc with SENSE at 0 V is 8.6 nA at fs_hot and 1.62 V and 8.7 nA at 1.98 V, in both ranges. About 5 nA of it is the leakage of the ten always-on cells, at 0.53 nA each from an operating point of one cell.
+The power-down current of gs_bias, gs_exc and the bench reference with SENSE at 0 V is 9.5 nA at fs_hot and 1.62 V in the 10 uA range. About 5 nA of it is the leakage of the ten always-on cells, at 0.53 nA each from an operating point of one cell.
 
 ## Mismatch
 
@@ -71,6 +75,8 @@ The power-down current of gs_bias and gs_exc with SENSE at 0 V is 8.6 nA at fs_h
 | fs_hot | exc_100u, SENSE at 0 V | 30 | 0.47 | 1.56 |
 
 The other half of each row (SENSE at 0 V at tt, ss_cold and sf_cold, SENSE at 0.6 V at ff_hot and fs_hot) was not run. The spread is largest at the cold corners, where the worst figure is 2.36 %.
+
+These runs predate the bench model of the chip's reference and the delayed range switch. With both, the worst case was run again at sf_cold with SENSE at 0.6 V and 30 samples: sigma 0.77 % and |mean| + 3 sigma 2.47 % in the 10 uA range, sigma 0.71 % and 2.26 % in the 100 uA range. The mismatch draws now include the devices of the bench reference, so the samples are not the same as above.
 
 ## Compliance
 
