@@ -3,8 +3,10 @@ goldcrest-sense wake-up from power-down
 .csparam vsupply = {vdd}
 
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 
 * EN with a 5 ns edge through 1 kOhm
 ven ENSRC 0 pwl(0 0 2u 0 2.005u {vdd})
@@ -13,26 +15,47 @@ vrange RANGESRC 0 {high_range*vdd}
 rrange RANGESRC RANGE 1k
 
 * SENSOR AND LOAD
+* vexc carries the excitation current out of the pin
+vexc SENSE_PIN SENSE 0
 rsensor SENSE 0 {rsensor}
 csensor SENSE 0 5p
 cload OUT 0 20p
 
-xdut VDD 0 IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
+xdut VDD 0 IBIAS EN RANGE SENSE_PIN OUT OPEN goldcrest_sense
 .include spice/goldcrest_sense.spice
 
 .control
-save v(en) v(sense) v(out)
+save v(en) v(sense) v(out) i(vexc)
 tran 2n $&tstop 0 10n
-linearize v(en) v(sense) v(out)
+
+* PEAKS, TAKEN BEFORE LINEARIZE
+* A charge dump at the range switch lasts tens of ns, which the 10 ns grid would clip.
+* Vectors stay behind in the raw plot, so the peaks cross over as variables.
+let raw_sense_peak = vecmax(v(sense))
+let raw_exc_peak = vecmax(i(vexc))
+set sense_peak_text = "$&raw_sense_peak"
+set exc_peak_text = "$&raw_exc_peak"
+linearize v(en) v(sense) v(out) i(vexc)
+let sense_peak = $sense_peak_text
+let exc_peak = $exc_peak_text
 
 * EN crossing at the pin
 let enhigh = v(en) gt (vsupply/2)
 let t_en = vecmin(time*enhigh + 1*(1 - enhigh))
+if t_en ge 1
+  echo "error: EN never rose"
+  quit 1
+end
 
 * final value over the last microsecond
 let lastus = time ge (tstop - 1u)
 let out_final = mean(v(out)*lastus)/mean(lastus)
 let sense_final = mean(v(sense)*lastus)/mean(lastus)
+let exc_final = mean(i(vexc)*lastus)/mean(lastus)
+if exc_final le 0
+  echo "error: no excitation current at the end of the run"
+  quit 1
+end
 
 * OUT must be flat over the last 5 us, or the run is too short to name a final value
 let outerr = abs(v(out) - out_final)
@@ -42,19 +65,42 @@ if drift gt 0.2m
   echo "error: OUT drifts by $&drift V over the last 5 us"
   quit 1
 end
-if t_en ge 1
-  echo "error: EN never rose"
-  quit 1
-end
 
+* OUT MUST FOLLOW SENSE
+* A wake that fails here prints no t_wake_us, so its rows fail for want of a
+* figure. Neither an exit code nor a line starting with "error:" is used, because
+* signoff reads both as a broken bench rather than a failed row.
+let out_sense_mv = (out_final - sense_final)*1e3
+echo "out_sense_mv = $&out_sense_mv"
+let before = (time lt t_en) and (time ge (t_en - 0.1u))
+let out_start = mean(v(out)*before)/mean(before)
 let outside = outerr gt 0.6m
 let t_last = vecmax(time*outside)
-let t_wake_us = (t_last - t_en)*1e6
-let overshoot_mv = (vecmax(v(sense)) - sense_final)*1e3
+let wake_ok = 1
+if abs(out_sense_mv) gt 12
+  echo "wake failed: OUT settles $&out_sense_mv mV away from SENSE"
+  let wake_ok = 0
+end
+if abs(out_final - out_start) le 12m | t_last le t_en
+  echo "wake failed: OUT never leaves its starting level"
+  let wake_ok = 0
+end
+if wake_ok eq 1
+  let t_wake_us = (t_last - t_en)*1e6
+  echo "t_wake_us = $&t_wake_us"
+end
+
+* no overshoot reads 0, not the rounding left between the peak and the final mean
+let overshoot_mv = (sense_peak - sense_final)*1e3*(sense_peak gt sense_final)
 let out_final_mv = out_final*1e3
-echo "t_wake_us = $&t_wake_us"
+let exc_peak_ua = exc_peak*1e6
+let exc_final_ua = exc_final*1e6
+let exc_peak_ratio = exc_peak/exc_final
 echo "sense_overshoot_mv = $&overshoot_mv"
 echo "out_final_mv = $&out_final_mv"
+echo "exc_peak_ua = $&exc_peak_ua"
+echo "exc_final_ua = $&exc_final_ua"
+echo "exc_peak_ratio = $&exc_peak_ratio"
 
 set wr_singlescale
 set wr_vecnames
