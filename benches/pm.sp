@@ -3,11 +3,14 @@ pm: gs_buf loop gain and phase margin, loop opened at INN
 * SUPPLY, REFERENCE AND ENABLE
 * EN is held high, because the loop gain is taken at the enabled operating point.
 vdd VDD 0 {vdd}
-iref 0 IBIAS 1u
-rref IBIAS 0 1g
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
 ven ENS 0 {vdd}
 ren ENS EN 1k
 xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias
+.include spice/gs_bias.spice
 
 * BUFFER
 vin IN 0 {vin}

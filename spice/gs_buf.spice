@@ -136,10 +136,5 @@ xsout OUT EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.14
 xsbl BL EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xscs CS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CS is the MC6 gate
 xsg G34 EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* WIRE ESTIMATES
-cw_a1 A1 VSS 10f ; wire estimate
-cw_a2 A2 VSS 10f ; wire estimate
-cw_out OUT VSS 30f ; wire estimate
 .ends gs_buf
 

@@ -1,0 +1,547 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "gs_buf.spice"
+OUTPUT = ROOT / "build" / "gds" / "gs_buf.gds"
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1_CUT = (68, 44)
+MET2 = (69, 20)
+VIA2_CUT = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+
+# DIMENSIONS (nm)
+GRID = 5
+CUT = 170                  # licon and mcon
+DIFF_SPACE = 270
+CONTACT_EDGE = 60          # diff around a diffusion contact
+CONTACT_GATE = 100         # diffusion contact to gate
+STUB = 260                 # met1 stub, wide enough for a via on either side
+VIA1 = 150
+VIA2 = 200
+VIA_END = 85               # metal beyond a via along a stub or track
+HEAD_CUT = 300             # gate contact above the diffusion, clear of licon.9
+POLY_HEAD = 185            # half width of the poly under a gate contact
+TRACK = 300
+TRACK_PITCH = 460
+NODE_A_CLEARANCE = 800     # extra space beside the A1 and A2 tracks
+NODE_A_CUTS = 3
+RISER = 400
+BAR = 410                  # tap ring bar
+ROW_MARGIN = 600           # ring to devices
+CHANNEL_GAP = 350
+BLOCK_TOP_GAP = 500
+WELL_GAP = 900             # p-tap ring to n-tap ring, across the n-well edge
+IMPLANT = 125
+LVT_ENCLOSURE = 180
+WELL_ENCLOSURE = 180
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+# NETLIST
+
+class Device:
+    def __init__(self, name, drain, gate, source, model, width, length):
+        self.name = name
+        self.group = name.split("_")[0]
+        self.drain, self.gate, self.source = drain, gate, source
+        self.pmos = "pfet" in model
+        self.width = width
+        self.length = length
+
+
+def read_devices(path):
+    devices = []
+    inside = False
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        lower = line.lower()
+        if lower.startswith(".subckt") and lower.split()[1] == "gs_buf":
+            inside = True
+            continue
+        if lower.startswith(".ends"):
+            inside = False
+        if not inside or not lower.startswith("x"):
+            continue
+        tokens = line.split()
+        params = dict(token.lower().split("=") for token in tokens[6:] if "=" in token)
+        if params.get("nf", "1") != "1" or "m" in params:
+            sys.exit(f"{tokens[0]}: only nf=1 and no m= can be drawn")
+        devices.append(Device(tokens[0].lower(), tokens[1], tokens[2], tokens[3], tokens[5],
+                              snap(float(params["w"]) * 1000), snap(float(params["l"]) * 1000)))
+    return devices
+
+
+# FLOORPLAN
+# Rows from the bottom up. Each row has a core of matched groups, interdigitated and closed by
+# dummies where dummies is set, with odd devices at its ends, and its own fixed list of met2
+# tracks above it, lowest first. The node-A tracks are lowest to keep their stubs short.
+
+NMOS_ROWS = [
+    dict(name="output", core=["xm5", "xm6"], dummies=True,
+         left=["xmbn", "xmba", "xmbb", "xsbl"], right=["xmc6", "xsout", "xscs"],
+         tracks=["A1", "VSS", "A2", "E6", "G34", "CS", "BL", "EN_N", "OUT"]),
+    dict(name="left", core=["xm9b", "xm9a", "xm7", "xm11a", "xm11b"], dummies=True,
+         left=["xda1"], right=["xsa1", "xsd1"],
+         tracks=["A1", "VSS", "D1", "C1", "B1", "EN_N"]),
+    dict(name="right", core=["xm10b", "xm10a", "xm8", "xm12a", "xm12b"], dummies=True,
+         left=["xsd2", "xsa2"], right=["xda2"],
+         tracks=["A2", "VSS", "D2", "C2", "B2", "EN_N"]),
+]
+
+PAIR_TRACKS = ["A1", "VDD", "A2", "D1", "D2", "CS", "INP", "INN"]
+
+# Split pair, 6:6:3:3 units on a 3 by 7 grid. a, b, c, d are M1A (A1), M2A (A2), M1B (D2) and
+# M2B (D1), and every one of them has its centroid on the centre cell. a and b are point
+# symmetric, and d is the point image of c. x marks a dummy.
+PAIR_PATTERN = [
+    "xcdabab",
+    "abdxcba",
+    "babacdx",
+]
+PAIR_GROUPS = {"a": "xm1a", "b": "xm2a", "c": "xm1b", "d": "xm2b"}
+
+PMOS_ROWS = [
+    dict(name="tail", core=["xmt"], dummies=False, left=[], right=["xmts"],
+         tracks=["TS", "CS", "VBT", "EN_N", "VDD"]),
+    dict(name="mirror", core=["xm3", "xm4"], dummies=True, left=[], right=["xmbp", "xsg"],
+         tracks=["G34", "OUT", "BL", "VBT", "EN_I", "VDD"]),
+]
+
+# Vertical met3 risers between the channels, as a fraction of the inner width
+RISERS = {
+    "EN_N": 0.04, "OUT": 0.10, "BL": 0.16, "INP": 0.22, "D1": 0.29, "A1": 0.37, "CS": 0.50,
+    "A2": 0.63, "D2": 0.71, "INN": 0.78, "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
+}
+
+NODE_A = {"A1", "A2"}
+
+PORTS = ["VDD", "VSS", "VBT", "EN_I", "EN_N", "INP", "INN", "OUT"]
+
+
+def core_order(groups):
+    """Mirror-symmetric order of several groups; each spreads half its units over the left half.
+
+    Ties go by the order of the row's core list, so that the left and right NL-NCM rows come
+    out alike. An odd unit of a group goes to the middle.
+    """
+    remaining = {name: list(units) for name, units in groups}
+    keyed = []
+    for rank, (name, units) in enumerate(groups):
+        half = len(units) // 2
+        keyed += [((index + 0.5) / half, rank, name) for index in range(half)]
+    keyed.sort()
+    left = [remaining[name].pop(0) for _, _, name in keyed]
+    middle = [remaining[name].pop(0) for name, units in groups if len(units) % 2]
+    right = [remaining[name].pop(0) for _, _, name in reversed(keyed)]
+    return left + middle + right
+
+
+# DRAWING
+
+class Layout:
+    def __init__(self):
+        self.cell = gdstk.Cell("gs_buf")
+        self.mirror = None     # y of the line that a mirrored row is reflected about
+        self.stubs = {}        # channel -> list of (x, net, y, direction)
+        self.tracks = {}       # channel -> {net: y}
+        self.channels = []     # bottom-up channel names
+
+    def box(self, layer, x0, y0, x1, y1):
+        if self.mirror is not None:
+            y0, y1 = self.mirror - y0, self.mirror - y1
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def stub(self, channel, x, net, y):
+        """A met1 stub from y towards the channel, which lies above a row or below a mirrored one."""
+        if self.mirror is None:
+            self.stubs[channel].append((x, net, y, 1))
+        else:
+            self.stubs[channel].append((x, net, self.mirror - y, -1))
+
+    def cut(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+    def label(self, layer, text, x, y, width, height):
+        self.box(PIN[layer], x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=LABEL[layer][0],
+                                  texttype=LABEL[layer][1]))
+
+
+def extension(length):
+    """Diffusion beyond the gate, so that gate and contact stubs keep the met1 spacing."""
+    return max(CONTACT_EDGE + CUT + CONTACT_GATE, snap(545 - length / 2 + GRID))
+
+
+def ends(device, flipped):
+    return (device.drain, device.source) if flipped else (device.source, device.drain)
+
+
+def joins(left, left_flipped, right, right_flipped):
+    return (left.width == right.width
+            and ends(left, left_flipped)[1] == ends(right, right_flipped)[0])
+
+
+def orient(devices):
+    """Flips devices so that neighbours share as many diffusions as possible."""
+    score = [{flipped: ((0, -int(flipped)), None) for flipped in (False, True)}]
+    for index in range(1, len(devices)):
+        column = {}
+        for flipped in (False, True):
+            options = []
+            for before in (False, True):
+                (shares, flips), _ = score[-1][before]
+                shared = joins(devices[index - 1], before, devices[index], flipped)
+                options.append(((shares + shared, flips - int(flipped)), before))
+            column[flipped] = max(options, key=lambda option: option[0])
+        score.append(column)
+    flipped = max((False, True), key=lambda state: score[-1][state][0])
+    result = [flipped]
+    for column in reversed(score[1:]):
+        flipped = column[flipped][1]
+        result.append(flipped)
+    return result[::-1]
+
+
+def place(devices):
+    """Contact and gate positions of a row, relative to its left diffusion edge."""
+    slots = []
+    edge = CONTACT_EDGE + CUT // 2
+    diffusion_end = -DIFF_SPACE
+    for device, flipped in zip(devices, orient(devices)):
+        ext = extension(device.length)
+        shared = bool(slots) and joins(slots[-1]["device"], slots[-1]["flipped"], device, flipped)
+        if shared:
+            left = slots[-1]["right"]
+        else:
+            left = diffusion_end + DIFF_SPACE + edge
+        gate = left + ext - edge
+        right = gate + device.length + ext - edge
+        diffusion_end = right + edge
+        slots.append(dict(device=device, flipped=flipped, shared=shared,
+                          left=left, gate=gate, right=right))
+    return slots, diffusion_end
+
+
+def stub_positions(devices, shift):
+    positions = []
+    for slot in place(devices)[0]:
+        left_net, right_net = ends(slot["device"], slot["flipped"])
+        if not slot["shared"]:
+            positions.append((shift + slot["left"], left_net))
+        positions.append((shift + slot["gate"] + slot["device"].length // 2, slot["device"].gate))
+        positions.append((shift + slot["right"], right_net))
+    return positions
+
+
+def facing_shift(lower, upper, tracks):
+    """Smallest shift of a mirrored row that keeps its stubs clear of those of the row below.
+
+    Stubs from both rows end on the same tracks, so a lower stub that runs up past the track of
+    an upper stub at the same x would short the two nets. None if no shift clears them.
+    """
+    order = {net: index for index, net in enumerate(tracks)}
+    below = stub_positions(lower, 0)
+    for shift in range(0, 5000, 50):
+        if all(abs(x_low - x_up) >= STUB + 140 or order[net_low] < order[net_up]
+               or (net_low == net_up and x_low == x_up)
+               for x_low, net_low in below for x_up, net_up in stub_positions(upper, shift)):
+            return shift
+    return None
+
+
+def contact_column(layout, x, y0, width, net, channel):
+    full = max(1, (width - 2 * CONTACT_EDGE - CUT) // 340 + 1)
+    first = y0 + (width - (full - 1) * 340 - CUT) // 2
+
+    # Node-A drains carry under a microamp, so three cuts at the head end are enough, and the
+    # shorter li1 strip takes several fF off A1 and A2.
+    count = min(full, NODE_A_CUTS) if net in NODE_A else full
+    first += (full - count) * 340
+    li_y0, li_y1 = first - 85, first + (count - 1) * 340 + CUT + 85
+    for index in range(count):
+        layout.cut(LICON, x, first + index * 340 + CUT // 2, CUT)
+    layout.box(LI, x - CUT // 2, li_y0, x + CUT // 2, li_y1)
+
+    # one mcon at the top, so that met1 does not run along the device
+    layout.cut(MCON, x, li_y1 - CUT // 2, CUT)
+    layout.stub(channel, x, net, li_y1 - CUT - 60)
+
+
+def draw_row(layout, devices, x0, y0, channel, pmos):
+    """Draws a row bottom-aligned at y0 and returns the top of its gate heads."""
+    layout.stubs.setdefault(channel, [])
+    implant = PSDM if pmos else NSDM
+    edge = CONTACT_EDGE + CUT // 2
+    slots, row_width = place(devices)
+    top = y0
+    for index, slot in enumerate(slots):
+        device = slot["device"]
+        width, length = device.width, device.length
+        left, right = x0 + slot["left"], x0 + slot["right"]
+        layout.box(DIFF, left - edge, y0, right + edge, y0 + width)
+        layout.box(implant, left - edge - IMPLANT, y0 - IMPLANT,
+                   right + edge + IMPLANT, y0 + width + IMPLANT)
+
+        # gate and its contact
+        gate_x0 = x0 + slot["gate"]
+        gate_x = gate_x0 + length // 2
+        cut_y = y0 + width + HEAD_CUT
+        layout.box(POLY, gate_x0, y0 - 130, gate_x0 + length, y0 + width + 130)
+        head = min(length, 2 * POLY_HEAD)
+        layout.box(POLY, gate_x - head // 2, y0 + width, gate_x + head // 2, cut_y + CUT + 80)
+        layout.cut(LICON, gate_x, cut_y + CUT // 2, CUT)
+        layout.box(NPC, gate_x - 185, cut_y - 100, gate_x + 185, cut_y + CUT + 100)
+        layout.box(LI, gate_x - 165, cut_y - 20, gate_x + 165, cut_y + CUT + 20)
+        layout.cut(MCON, gate_x, cut_y + CUT // 2, CUT)
+        layout.stub(channel, gate_x, device.gate, cut_y - 60)
+        top = max(top, cut_y + CUT + 80)
+
+        left_net, right_net = ends(device, slot["flipped"])
+        if not slot["shared"]:
+            contact_column(layout, left, y0, width, left_net, channel)
+        contact_column(layout, right, y0, width, right_net, channel)
+
+        # implant across a gap, no higher than the lower neighbour, to keep clear of gate contacts
+        if index + 1 < len(slots) and not slots[index + 1]["shared"]:
+            height = min(width, slots[index + 1]["device"].width)
+            layout.box(implant, right + edge, y0 - IMPLANT,
+                       x0 + slots[index + 1]["left"] - edge, y0 + height + IMPLANT)
+    if pmos:
+        layout.box(LVTN, x0 - LVT_ENCLOSURE, y0 - 130 - LVT_ENCLOSURE,
+                   x0 + row_width + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
+    return top
+
+
+def dummy_like(device, net):
+    return Device("dummy", net, net, net, "pfet" if device.pmos else "nfet",
+                  device.width, device.length)
+
+
+def row_devices(row, groups, supply):
+    core = [(name, groups.pop(name)) for name in row["core"]]
+    ordered = core_order(core)
+    if row["dummies"]:
+        ordered = [dummy_like(ordered[0], supply)] + ordered + [dummy_like(ordered[-1], supply)]
+    left = [unit for name in row["left"] for unit in groups.pop(name)]
+    right = [unit for name in row["right"] for unit in groups.pop(name)]
+    return left + ordered + right
+
+
+def pair_rows(groups):
+    units = {key: groups.pop(name) for key, name in PAIR_GROUPS.items()}
+    needed = {key: sum(line.count(key) for line in PAIR_PATTERN) for key in PAIR_GROUPS}
+    for key, name in PAIR_GROUPS.items():
+        if len(units[key]) != needed[key]:
+            sys.exit(f"{name}: {len(units[key])} units, but the pair pattern holds {needed[key]}")
+    template = units["a"][0]
+    rows = []
+    for line in reversed(PAIR_PATTERN):
+        row = []
+        for key in line:
+            row.append(dummy_like(template, "VDD") if key == "x" else units[key].pop(0))
+        rows.append(row)
+    return rows
+
+
+def build():
+    devices = read_devices(NETLIST)
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.group, []).append(device)
+
+    # blocks of one row, or of two rows facing one channel
+    nmos_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VSS")],
+                        tracks=row["tracks"]) for row in NMOS_ROWS]
+    # Pair rows 1 and 2 face one channel where a shift clears their stubs. Short pair units
+    # leave no such shift, and then every pair row gets its own channel.
+    pairs = pair_rows(groups)
+    shift = facing_shift(pairs[0], pairs[1], PAIR_TRACKS)
+    if shift is None:
+        pmos_blocks = [dict(name=f"pair{index + 1}", rows=[row], tracks=PAIR_TRACKS, shift=0)
+                       for index, row in enumerate(pairs)]
+    else:
+        pmos_blocks = [dict(name="pair12", rows=pairs[:2], tracks=PAIR_TRACKS, shift=shift),
+                       dict(name="pair3", rows=pairs[2:], tracks=PAIR_TRACKS, shift=0)]
+    pmos_blocks += [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
+                         tracks=row["tracks"]) for row in PMOS_ROWS]
+    if groups:
+        sys.exit(f"no place for {', '.join(sorted(groups))}")
+    for block in nmos_blocks + pmos_blocks:
+        rows = block["rows"]
+        block.setdefault("shift", 0)
+        block["width"] = max(place(rows[0])[1], block["shift"] + place(rows[-1])[1])
+
+    layout = Layout()
+    inner_x0 = BAR + ROW_MARGIN
+    inner_width = max(block["width"] for block in nmos_blocks + pmos_blocks)
+    right_bar = snap(inner_x0 + inner_width + ROW_MARGIN)
+    total_width = right_bar + BAR
+
+    # rows, channels and ring bars, bottom up
+    bars = {"VSS": [], "VDD": []}
+    y = 0
+    for region, blocks in (("VSS", nmos_blocks), ("VDD", pmos_blocks)):
+        region_y0 = y
+        bars[region].append(y)
+        y += BAR
+        for block in blocks:
+            name, rows, tracks = block["name"], block["rows"], block["tracks"]
+            block_x0 = snap(inner_x0 + (inner_width - block["width"]) / 2)
+            top = draw_row(layout, rows[0], block_x0, y + ROW_MARGIN, name, region == "VDD")
+            layout.channels.append(name)
+            layout.tracks[name] = {}
+            track_y = top + CHANNEL_GAP + TRACK // 2
+            for index, net in enumerate(tracks):
+                if index:
+                    track_y += TRACK_PITCH
+                    if net in NODE_A or tracks[index - 1] in NODE_A:
+                        track_y += NODE_A_CLEARANCE
+                layout.tracks[name][net] = track_y
+            y = track_y + TRACK // 2
+            if len(rows) > 1:
+                heads = max(device.width for device in rows[1]) + HEAD_CUT + CUT + 80
+                layout.mirror = y + CHANNEL_GAP + heads
+                draw_row(layout, rows[1], block_x0 + block["shift"], 0, name, region == "VDD")
+                y = layout.mirror + ROW_MARGIN
+                layout.mirror = None
+            else:
+                y += BLOCK_TOP_GAP
+            y = snap(y)
+            bars[region].append(y)
+            y += BAR
+        draw_ladder(layout, region, bars[region], region_y0, y, total_width)
+        y += WELL_GAP
+
+    draw_channels(layout, right_bar)
+    draw_risers(layout, inner_x0, inner_width)
+
+    # supply labels on the left ring bars
+    for net, bar_y in (("VSS", bars["VSS"][0]), ("VDD", bars["VDD"][-1])):
+        layout.label(MET1, net, BAR // 2, bar_y + BAR // 2, BAR, BAR)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("gs_buf", unit=1e-6, precision=1e-9)
+    library.add(layout.cell)
+    library.write_gds(OUTPUT)
+    return layout
+
+
+def draw_ladder(layout, net, bar_ys, y0, y1, total_width):
+    """Tap ring around every row of one region, with a bar between rows."""
+    pmos = net == "VDD"
+    shapes = [(0, y0, BAR, y1), (total_width - BAR, y0, total_width, y1)]
+    shapes += [(0, bar_y, total_width, bar_y + BAR) for bar_y in bar_ys]
+    implant = NSDM if pmos else PSDM
+    for x0, yb, x1, yt in shapes:
+        layout.box(TAP, x0, yb, x1, yt)
+        layout.box(LI, x0, yb, x1, yt)
+        layout.box(MET1, x0, yb, x1, yt)
+        layout.box(implant, x0 - IMPLANT, yb - IMPLANT, x1 + IMPLANT, yt + IMPLANT)
+    if pmos:
+        layout.box(NWELL, -WELL_ENCLOSURE, y0 - WELL_ENCLOSURE,
+                   total_width + WELL_ENCLOSURE, y1 + WELL_ENCLOSURE)
+
+    # contacts on a 510 nm pitch along every bar, one at each crossing
+    points = []
+    for x0, yb, x1, yt in shapes:
+        if x1 - x0 > yt - yb:
+            cy = yb + BAR // 2
+            points += [(x, cy) for x in range(x0 + BAR // 2, x1 - BAR // 2 + 1, 510)]
+            points.append((x1 - BAR // 2, cy))
+        else:
+            cx = x0 + BAR // 2
+            points += [(cx, y) for y in range(yb + BAR // 2, yt - BAR // 2 + 1, 510)]
+            points.append((cx, yt - BAR // 2))
+    kept = []
+    for point in sorted(set(points)):
+        if all(max(abs(point[0] - other[0]), abs(point[1] - other[1])) >= 360 for other in kept):
+            kept.append(point)
+    for x, y in kept:
+        layout.cut(LICON, x, y, CUT)
+        layout.cut(MCON, x, y, CUT)
+
+
+def draw_channels(layout, right_bar):
+    layout.track_spans = {}
+    for channel in layout.channels:
+        tracks = layout.tracks[channel]
+        spans = {net: [] for net in tracks}
+        for x, net, anchor, direction in layout.stubs[channel]:
+            if net not in tracks:
+                sys.exit(f"{channel}: net {net} has no track")
+            y = tracks[net]
+            end = y + direction * (VIA1 // 2 + VIA_END)
+            layout.box(MET1, x - STUB // 2, anchor, x + STUB // 2, end)
+            layout.cut(VIA1_CUT, x, y, VIA1)
+            spans[net].append(x)
+        for net, y in tracks.items():
+            if net in ("VDD", "VSS"):
+                spans[net] += [BAR // 2, right_bar + BAR // 2]
+                layout.cut(VIA1_CUT, BAR // 2, y, VIA1)
+                layout.cut(VIA1_CUT, right_bar + BAR // 2, y, VIA1)
+            if not spans[net]:
+                sys.exit(f"{channel}: track {net} has no terminal")
+            layout.track_spans.setdefault(net, []).append((channel, y, spans[net]))
+
+
+def draw_risers(layout, inner_x0, inner_width):
+    positions = {net: snap(inner_x0 + fraction * inner_width) for net, fraction in RISERS.items()}
+    ordered = sorted(positions.values())
+    if any(b - a < RISER + 300 for a, b in zip(ordered, ordered[1:])):
+        sys.exit("risers too close; widen the rows or move a riser")
+    for net, entries in layout.track_spans.items():
+        if net in ("VDD", "VSS"):
+            for channel, y, xs in entries:
+                draw_track(layout, y, min(xs), max(xs))
+            continue
+        riser = net in positions and (len(entries) > 1 or net in PORTS)
+        if len(entries) > 1 and net not in positions:
+            sys.exit(f"net {net} spans channels but has no riser")
+        for channel, y, xs in entries:
+            xs = xs + [positions[net]] if riser else xs
+            draw_track(layout, y, min(xs), max(xs))
+        if riser:
+            x = positions[net]
+            ys = [y for _, y, _ in entries]
+            y0, y1 = min(ys) - VIA2 // 2 - VIA_END, max(ys) + VIA2 // 2 + VIA_END
+            if y1 - y0 < 700:
+                y1 = y0 + 700
+            layout.box(MET3, x - RISER // 2, y0, x + RISER // 2, y1)
+            for y in ys:
+                layout.cut(VIA2_CUT, x, y, VIA2)
+            if net in PORTS:
+                layout.label(MET3, net, x, y1 - 200, RISER, RISER)
+
+
+def draw_track(layout, y, x0, x1):
+    end = VIA2 // 2 + VIA_END
+    layout.box(MET2, x0 - end, y - TRACK // 2, x1 + end, y + TRACK // 2)
+
+
+if __name__ == "__main__":
+    build()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")

@@ -1,0 +1,129 @@
+# gs_buf layout
+
+The buffer core is drawn by layout/gs_buf.py with gdstk into build/gds/gs_buf.gds, top cell gs_buf:
+
+```
+build/venv/bin/python layout/gs_buf.py
+```
+
+The script reads every device of spice/gs_buf.spice with its nets, W and L, and draws one nf=1 transistor for each, so that LVS and mismatch see the same devices as the schematic. Devices are placed by their name group (xm11a, xm5, ...), so a change of unit size or of the number of units in a group needs no edit. Only a new group needs a place in one of the row lists, and the script stops with a message when a group has none. The split pair is the exception: its pattern holds exactly six M1A and M2A units and three M1B and M2B units, and another count stops the script until the pattern is redrawn.
+
+## Floorplan
+
+The core is 53.5 by 86.9 um, and signoff gives its area as 4651 um2. NMOS rows are at the bottom and PMOS rows above them, with each row followed by its own wiring channel.
+
+| Region | Row, bottom up | Devices, left to right |
+|---|---|---|
+| p-substrate | output | MBN, MBA, MBB, SBL, then M5/M6 interdigitated with a dummy at each end, then MC6, SOUT, SCS |
+| p-substrate | left | DA1, then M9B, M9A, M7, M11A, M11B interdigitated with a dummy at each end, then SA1, SD1 |
+| p-substrate | right | SD2, SA2, then M10B, M10A, M8, M12A, M12B as in the left row, then DA2 |
+| n-well | pair, rows 1 and 2 | split pair, two rows facing one channel |
+| n-well | pair, row 3 | split pair |
+| n-well | tail | six MT units, then MTS |
+| n-well | mirror | M3/M4 interdigitated with a dummy at each end, then MBP, SG |
+
+Interdigitated rows are mirror-symmetric. Half of each group's units are spread evenly over the left half of the row, and the right half is the mirror image, so every group has its centroid at the row centre. A group with an odd count puts one unit in the middle. In the left row this gives the pattern below (a = M11A, b = M11B, 7 = M7, 9 = M9A, d = M9B diode, x = dummy), and the right row is the same with M12A, M12B, M8, M10A and M10B.
+
+```
+x a b a b d 9 7 a b a b | b a b a 7 9 d b a b a x
+```
+
+M3 and M4 have three units each, so both odd units go to the middle of their row and their centroids lie a third of a unit pitch apart. No order of three and three units in one row does better.
+
+Neighbouring units share a source or drain diffusion wherever the nets and the widths allow, and each device is flipped as needed to get the most shared diffusions in the row. In the left and right rows every M11 drain on node A is shared by two units. Dummies have gate, source and drain on VSS (VDD in the n-well), so LVS drops them.
+
+Every PMOS device is in one n-well. The PMOS rows are covered by lvtn for pfet_01v8_lvt.
+
+### Split pair
+
+The 18 pair units stand on a 3 by 7 grid with three fill cells (x), which are shorted dummies. The table reads a = M1A (drain A1), b = M2A (A2), c = M1B (D2) and d = M2B (D1).
+
+| Row | Columns 1 to 7 |
+|---|---|
+| 3 | x c d a b a b |
+| 2 | a b d x c b a |
+| 1 | b a b a c d x |
+
+The a and b sets are point-symmetric about the centre cell, and the d set is the point image of the c set. All four devices therefore have their centroid on the centre cell, so A1 against A2, D1 against D2 and both 2:1 ratios share one centroid. Every device has a third of its units in each row.
+
+Rows 1 and 2 face one shared channel, with row 2 mirrored. Row 2 is shifted sideways by the smallest step that keeps its met1 stubs clear of the stubs of row 1 (1.0 um with today's sizes). The shift moves a third of every device, so the centroids stay common. Short pair units can leave no such shift, and the script then gives each pair row its own channel.
+
+### Rings
+
+The NMOS rows sit in a p+ tap ring (VSS) with a tap bar between rows, and the PMOS rows in an n+ tap ring (VDD) inside the n-well, built the same way. Each ring carries li1 and met1 with contacts every 0.51 um. The p+ ring is the only substrate tap, so VSS is the one ground.
+
+## Wiring
+
+Every source, drain and gate contact has a met1 stub that runs up (down in the mirrored pair row) into the channel of its row, where a via1 lands it on the met2 track of its net. Each row has a fixed list of tracks in layout/gs_buf.py, and the supply tracks end on the ring bars. Nets that appear in more than one channel are joined by vertical met3 risers at fixed fractions of the core width. The ports are labelled on met3 (VBT, EN_I, EN_N, INP, INN, OUT) and met1 (VDD and VSS on the rings) with text on the kit's label layers and pin shapes on its pin layers.
+
+Node A needed the most care (next section). A1 and A2 have the lowest track in their rows, so their stubs are short, and they keep 0.8 um of extra clearance to the next track. They never run beside each other: VDD lies between them in the pair channels and VSS in the output channel. Diffusion contacts on A1 and A2 carry three cuts at the head end of the device instead of a column along its whole width. These drains carry under 1 uA, and the shorter li1 strip takes about 4 fF off each node. Every other diffusion has a full column of cuts. Gate poly runs across the full gate length only for the 0.13 um endcap, then narrows to 0.37 um under the gate contact, which keeps the long gates (the pair, DA1) from carrying a wide poly head.
+
+## Extracted capacitance
+
+The wiring capacitance below is the sum of every capacitor that Magic extracts on the node (to the substrate, the supplies and other nets). It comes from the extraction of the whole `signoff run signoff/gs_buf.toml` described under Results. Device capacitance (gates and junctions) is in the models and not in this table.
+
+| Node | Extracted wiring | Schematic estimate | Largest parts |
+|---|---|---|---|
+| A1 | 41.2 fF | 10 fF | VSS 15.6, VDD 6.4, D1 5.1 |
+| A2 | 40.9 fF | 10 fF | VSS 13.3, VDD 6.4, D2 4.8 |
+| D1 | 48.4 fF | none | VSS 16.2, C1 8.2, A1 5.1 |
+| D2 | 48.8 fF | none | VSS 15.6, C2 8.2, A2 4.8 |
+| G34 | 31.4 fF | none | VDD 14.4, OUT 4.4, VSS 4.2 |
+| CS | 39.2 fF | none | INP 8.5, VDD 6.5, D2 4.2 |
+| OUT | 33.3 fF | 30 fF | VSS 8.3, EN_N 7.1, G34 4.4 |
+
+The node-A wiring is four times its 10 fF estimate. The devices on node A are larger still. An operating point of the tt deck of that run (5 pF, 0.6 V) gives about 205 fF on A1 and 180 fF on A2, which is the gate capacitance (cgg) of M5, M7 and DA1 (M6, M8 and DA2) plus the junction and overlap capacitance of the drains of M11, the pair, the bleed sink, the ceiling diode and the clamp. Node A then totals about 245 fF and 220 fF. The 70 fF node-A budget of the plan was therefore already exceeded by the devices of today's sizes, before any wiring. The phase margin is what judges it, and it holds at every corner (Results). Each shared M11 and M12 drain gives its two devices 1.11 um2 and 6.37 um of junction each, against 1.74 um2 and 12.58 um in the schematic, which pays back part of the wiring.
+
+To see which wiring matters, we reran the pm deck of that run at ff_hot, 5 pF and 0.6 V with the capacitors of one group of nets removed from its extracted netlist.
+
+| Capacitors removed | pm_deg |
+|---|---|
+| none | 62.9 |
+| A1 and A2 | 65.7 |
+| D1 and D2 | 63.9 |
+| CS, G34, E6, OUT, INP and INN, or B1 to C2 | 62.9 to 63.2 |
+
+Node-A wiring costs about 0.07 deg per fF, so it is the only wiring worth more effort. For comparison the schematic, which no longer carries wire estimates, gives 65.5 deg at that point (pm, ff_hot, 5 pF, 0.6 V, `--schematic`).
+
+## Node-A attempts
+
+Once the first cut passed DRC and LVS, node A carried 77 fF of wiring and the phase margin had almost no room. Each step below was extracted with `signoff extract` and checked with the pm bench at 5 pF and 0.6 V, the worst condition at every corner.
+
+| Layout | A1 wiring | A2 wiring | pm_deg, ff_hot | pm_deg, tt |
+|---|---|---|---|---|
+| first cut: met1 stubs along the whole device, no shared diffusion | 76.9 fF | 76.0 fF | not run | not run |
+| one mcon at the head end of each contact column | 61.9 fF | 61.0 fF | 60.3 | 61.5 |
+| shared diffusions, A1 and A2 tracks apart with 0.3 um of clearance | 49.5 fF | 49.4 fF | 62.2 | 63.4 |
+| pair rows 1 and 2 facing one channel | 47.7 fF | 46.8 fF | 62.3 | 63.5 |
+| three cuts on node-A contacts, 0.8 um clearance | 41.7 fF | 41.3 fF | 62.7 | 63.9 |
+| narrow gate heads, matching order in the left and right rows (final) | 41.2 fF | 40.9 fF | 62.9 | 64.1 |
+
+In the first cut the three met1 stubs of each device ran side by side down its full width, 0.3 to 0.4 um apart, and the node-A stubs coupled to the gate and source stubs next to them. The largest single gain came from sharing the M11 and M12 drains. Moving the bleed sinks MBA and MBB from the output row into the left and right rows took only 1 fF off A1 and nothing off A2, so they stayed in the output row.
+
+## Results
+
+One whole `signoff run signoff/gs_buf.toml` (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS.
+
+| Check | Result |
+|---|---|
+| drc | no violation in the kit's KLayout deck or in Magic's full rules |
+| lvs | match in netgen |
+| phase_margin | at least 62.9 deg, worst at ff_hot, 5 pF, 0.6 V |
+| faults | pair_fill_live caught by lvs |
+
+| pm_deg at 5 pF and 0.6 V | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| extracted layout | 64.1 | 65.8 | 62.9 | 64.4 | 65.3 |
+
+At 20 and 50 pF and at 0.05 V every margin is above 70 deg. Above 90 degrees these figures show the low loop gain at 0.05 V, not extra margin.
+
+## Limits of this layout
+
+- The extraction is capacitance only, so the resistance of the three-cut contacts on node A is not simulated. Those drains carry under 1 uA, so we expect no measurable effect.
+- The pair pattern is fixed to the 6:6:3:3 unit count.
+- Other sizes were drawn from two scratch netlists, and both passed drc and lvs (`signoff run --only drc,lvs` on a copy of the project). One had pair units of 3/0.35 (which drop the facing channel), NL-NCM units of 4/0.5, output units of 6/0.5 and mirror units of 8/2. The other had six M11A and M12A units, six M5 units and nine tail units.
+- Only gs_buf is drawn, and the check covers phase margin on the buffer alone. Wake-up and slew on the extracted buffer are judged in the channel's configuration once it uses this layout.
+
+## Layout fault
+
+tests/faults/pair_fill_live.patch draws the three fill cells of the pair array as the template M1A unit itself instead of a shorted copy of it. M1A then has nine live units, so LVS fails on its width (15.75 um in the layout against 10.5 um in the schematic) while DRC stays clean. It is listed as a fault in signoff/gs_buf.toml. On a copy of the project, LVS passed before the patch was applied and failed after it. A first candidate reversed the track-order test of the facing pair rows, but the search then found the same shift as before, so nothing shorted and LVS passed. It was not kept.
