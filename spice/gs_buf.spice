@@ -13,26 +13,28 @@ xmt_6 TS VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd
 xmts CS EN_N TS VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half a tail unit, so its own leakage stays small
 
 * INPUT PAIR
-* 1.75/5.6 units, 6:3 split (alpha 2/3), 88 um2 a side to lower the offset sigma
-* The units are long and narrow on purpose. The high V_SG keeps the pair out of triode at 0.05 V.
-xm1a_1 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1a_2 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1a_3 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1a_4 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1a_5 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1a_6 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1b_1 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1b_2 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm1b_3 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_1 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_2 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_3 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_4 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_5 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2a_6 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2b_1 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2b_2 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2b_3 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=5.6 w=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* 2.2/4.45 units, 6:3 split (alpha 2/3), 88 um2 a side to lower the offset sigma
+* Moderate inversion, not weak: gm/ID is 13.2 to 13.5 at tt, 8.5 to 11.0 at fs_hot and up to
+* 17.2 cold (pair bench). A wider unit lowers V_SG, which takes the M1A drain headroom at a
+* 0.05 V input and the M5 drive on the falling edge at fs_hot.
+xm1a_1 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1a_2 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1a_3 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1a_4 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1a_5 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1a_6 A1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1b_1 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1b_2 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm1b_3 D2 INP CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_1 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_2 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_3 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_4 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_5 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2a_6 A2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2b_1 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2b_2 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm2b_3 D1 INN CS VDD sky130_fd_pr__pfet_01v8_lvt l=4.45 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * NL-NCM LEFT
 * 6/1 units, weak inversion at 0.3 to 0.6 uA. L = 1 doubles the gate area at the same W/L,
@@ -120,11 +122,19 @@ xmba A1 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 p
 xmbb A2 BL VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NODE-A CEILING
-* The diodes carry about 15 nA (A1) and 28 nA (A2) at rest and the whole pair current after a large
-* step. That bounds the node-A swing, and with it the output current and the recovery time of the node.
-* Without them A1 or A2 ran up to the pair's common source and the buffer entered a limit cycle.
-xda1 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weaker than A2, the fall slew at fs_hot needs the headroom
-xda2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=3 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sets the rising overshoot
+* The diode takes most of the M2A current after a rising step, which bounds the M6 drive and the
+* distance A2 must travel back. Its length trades the rise slew at 20 pF against the overshoot at 5 pF.
+* A1 has no diode, because the fall slew at fs_hot needs the whole A1 swing up to the pair's
+* common source.
+xda2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=4.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* EDGE DAMPING
+* OUT drives a current proportional to its own slew into D2 (rising edge, turns A2 back through M12)
+* and into C1 (falling edge, pulls A1 down through M11A). Node A then turns before OUT reaches its
+* target, so the overshoot at 5 pF stays small while a 20 pF load, which slews four times slower,
+* keeps most of its drive. Bottom plates on OUT.
+xcd2 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; about 88 fF
+xcc1 C1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 167 fF
 
 * POWER-DOWN CLAMPS
 * minimum-area switches, L = 0.5 to keep their off leakage out of node A

@@ -1,0 +1,67 @@
+buferr_sweep: gs_buf output error over the whole 0.05 to 0.6 V input, one DC sweep
+
+* SUPPLY, REFERENCE AND ENABLE
+* EN is held high, because the sweep starts from the enabled operating point.
+vdd VDD 0 {vdd}
+* reference from VDD, measured at the pin
+xref VDD IBIAS_SRC gs_reference
+viref IBIAS_SRC IBIAS 0
+.include benches/reference.sp
+ven ENS 0 {vdd}
+ren ENS EN 1k
+xbias VDD 0 IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH gs_bias
+
+* BUFFER
+vin IN 0 0.05
+rin IN INP 1k
+csense INP 0 5p
+xbuf VDD 0 VBT EN_I EN_N INP OUT OUT gs_buf
+cload OUT 0 20p
+
+.control
+dc vin 0.05 0.6 5m
+
+* SWEEP CHECK
+* A sweep that stops early leaves a short vector, so its length and end point are tested.
+let points = length(v(out))
+if points < 111
+  echo "buferr_sweep: sweep stopped after $&points points"
+  quit 1
+end
+let vlast = v(in)[110]
+if abs(vlast - 0.6) > 1e-6
+  echo "buferr_sweep: sweep ended at $&vlast V"
+  quit 1
+end
+
+* WORST POINT
+let err = (v(out) - v(in)) * 1000
+let worst = 0
+let vworst = -1
+let highest = -1e30
+let lowest = 1e30
+let k = 0
+while k < points
+  if abs(err[k]) > abs(worst)
+    let worst = err[k]
+    let vworst = v(in)[k]
+  end
+  if err[k] > highest
+    let highest = err[k]
+  end
+  if err[k] < lowest
+    let lowest = err[k]
+  end
+  let k = k + 1
+end
+if vworst < 0
+  echo "buferr_sweep: no error found"
+  quit 1
+end
+
+echo "err_worst_mv = $&worst"
+echo "vin_worst_v = $&vworst"
+echo "err_high_mv = $&highest"
+echo "err_low_mv = $&lowest"
+.endc
+.end

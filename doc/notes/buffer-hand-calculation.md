@@ -10,15 +10,16 @@ These are the current sizes. The calculations below were made for the first cut,
 |---|---|---|---|
 | MT | 6 | 4/1 pfet_01v8_lvt | copy of the VBT diode unit, about 3.4 uA at tt |
 | MTS | 1 | 2/1 pfet_01v8_lvt | tail switch (buffer-tail-leakage.md) |
-| M1A, M2A | 6 each | 1.75/5.6 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side |
-| M1B, M2B | 3 each | 1.75/5.6 pfet_01v8_lvt | |
+| M1A, M2A | 6 each | 2.2/4.45 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side, moderate inversion (buffer-pair-inversion.md) |
+| M1B, M2B | 3 each | 2.2/4.45 pfet_01v8_lvt | |
 | M7, M8, M9A, M9B, M10A, M10B | 2 each | 6/1 nfet_01v8 | K2 = 1 by size |
 | M11A, M11B, M12A, M12B | 8 each | 6/1 nfet_01v8 | x = 4 |
 | M5 | 5 | 4.4/0.6 nfet_01v8 | K1 = 3.1 by W/L (buffer-error-attempt-3.md) |
 | M6 | 4 | 4.83/0.6 nfet_01v8 | K1 = 2.7 by W/L, centres the error at fs_hot |
 | MC6 | 2 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
 | M3, M4 | 3 each | 11.2/2.8 pfet_01v8_lvt | 1:1 |
-| node-A ceiling | 1 each | 0.84/8 (A1), 0.84/3 (A2) nfet_01v8 | bounds the node-A swing (buffer-limit-cycle.md) |
+| node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing (buffer-limit-cycle.md) |
+| edge damping | 1 each | cap_mim_m3_1, 6.5 by 6.5 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF (buffer-step-overshoot.md) |
 | bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt (buffer-open-sensor-current.md) |
 
 ## Inputs

@@ -31,6 +31,8 @@ The output current rises steeply with the node-A excursion, while the current th
 
 A diode-connected nfet_01v8 on each node A (0.84/8 on A1, 0.84/3 on A2) now sets the ceiling. At rest they carry about 15 and 28 nA. After a step the diode on the rising node takes up to 1.2 to 1.4 uA, most of the pair current (scratch slew, tt and fs_hot), so the output current and the distance node A must travel back are both bounded. In the scratch slew run at tt A2 peaked at 0.75 V and G34 fell only to 0.81 V, and OUT peaked at 0.69 V. The A1 diode is the weaker one because the fall slew at fs_hot is limited by the A1 headroom.
 
+The A1 diode was later removed and the A2 diode lengthened to 0.84/4.5. Two caps from OUT into D2 and C1 now damp both edges (buffer-step-overshoot.md), and the wider pair of buffer-pair-inversion.md needs the whole A1 swing for the fall slew at fs_hot. With 30 samples at tt and fs_hot every slew run settled, and so did every slew_load run into 5 pF at ff_hot and fs_hot.
+
 With the diodes, pairs of 1.5/4.8 and 1.75/5.6 units settle after the step at every corner that was run (buffer-error-attempt-3.md). The slew bench now fails a run in which OUT is not within 20 mV of its final level, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end.
 
 | slew, samples 0 | tt | ss_cold | ff_hot | fs_hot | sf_cold |
