@@ -21,6 +21,9 @@ VIA1_CUT = (68, 44)
 MET2 = (69, 20)
 VIA2_CUT = (69, 44)
 MET3 = (70, 20)
+VIA3_CUT = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -52,6 +55,16 @@ WELL_GAP = 900             # p-tap ring to n-tap ring, across the n-well edge
 IMPLANT = 125
 LVT_ENCLOSURE = 180
 WELL_ENCLOSURE = 180
+VIA3 = 200
+VIA3_METAL = 65            # met4 around via3
+MIM_PLATE = 140            # met3 beyond capm
+MIM_VIA = 140              # capm beyond via3
+MIM_SPACE = 1340           # capm to unrelated met3 (capm.2b_a, Magic capm.11)
+MIM_APART = 1480           # capm to capm, so that the plates keep capm.2b
+PLATE_BAR = 1000           # met3 bar that joins the bottom plates
+STRAP = 600
+WIDE_SPACE = 400           # met3 beside a plate over 3 um wide
+METAL3_SPACE = 300
 
 
 def snap(value):
@@ -70,8 +83,16 @@ class Device:
         self.length = length
 
 
+class Capacitor:
+    def __init__(self, name, top, bottom, width, length):
+        self.name = name
+        self.top, self.bottom = top, bottom
+        self.width = width
+        self.length = length
+
+
 def read_devices(path):
-    devices = []
+    devices, capacitors = [], []
     inside = False
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -84,12 +105,18 @@ def read_devices(path):
         if not inside or not lower.startswith("x"):
             continue
         tokens = line.split()
+        if "cap_mim" in tokens[3].lower():
+            params = dict(token.lower().split("=") for token in tokens[4:] if "=" in token)
+            capacitors.append(Capacitor(tokens[0].lower(), tokens[1], tokens[2],
+                                        snap(float(params["w"]) * 1000),
+                                        snap(float(params["l"]) * 1000)))
+            continue
         params = dict(token.lower().split("=") for token in tokens[6:] if "=" in token)
         if params.get("nf", "1") != "1" or "m" in params:
             sys.exit(f"{tokens[0]}: only nf=1 and no m= can be drawn")
         devices.append(Device(tokens[0].lower(), tokens[1], tokens[2], tokens[3], tokens[5],
                               snap(float(params["w"]) * 1000), snap(float(params["l"]) * 1000)))
-    return devices
+    return devices, capacitors
 
 
 # FLOORPLAN
@@ -102,7 +129,7 @@ NMOS_ROWS = [
          left=["xmbn", "xmba", "xmbb", "xsbl"], right=["xmc6", "xsout", "xscs"],
          tracks=["A1", "VSS", "A2", "E6", "G34", "CS", "BL", "EN_N", "OUT"]),
     dict(name="left", core=["xm9b", "xm9a", "xm7", "xm11a", "xm11b"], dummies=True,
-         left=["xda1"], right=["xsa1", "xsd1"],
+         left=[], right=["xsa1", "xsd1"],
          tracks=["A1", "VSS", "D1", "C1", "B1", "EN_N"]),
     dict(name="right", core=["xm10b", "xm10a", "xm8", "xm12a", "xm12b"], dummies=True,
          left=["xsd2", "xsa2"], right=["xda2"],
@@ -133,6 +160,10 @@ RISERS = {
     "EN_N": 0.04, "OUT": 0.10, "BL": 0.16, "INP": 0.22, "D1": 0.29, "A1": 0.37, "CS": 0.50,
     "A2": 0.63, "D2": 0.71, "INN": 0.78, "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
 }
+
+# MIM capacitors stand in a row above the pair rows. A top plate drops in met4 onto the riser of
+# its net, or, for a net with no riser, onto its track at this fraction of the inner width.
+MIM_DROPS = {"C1": 0.33}
 
 NODE_A = {"A1", "A2"}
 
@@ -368,7 +399,7 @@ def pair_rows(groups):
 
 
 def build():
-    devices = read_devices(NETLIST)
+    devices, capacitors = read_devices(NETLIST)
     groups = {}
     for device in devices:
         groups.setdefault(device.group, []).append(device)
@@ -432,12 +463,16 @@ def build():
                 y += BLOCK_TOP_GAP
             y = snap(y)
             bars[region].append(y)
+            block["bar"] = y
             y += BAR
         draw_ladder(layout, region, bars[region], region_y0, y, total_width)
         y += WELL_GAP
 
     draw_channels(layout, right_bar)
-    draw_risers(layout, inner_x0, inner_width)
+    risers = plan_risers(layout, inner_x0, inner_width)
+    pair_top = [block["bar"] for block in pmos_blocks if block["name"].startswith("pair")][-1]
+    draw_mims(layout, capacitors, risers, pair_top, inner_x0, inner_width)
+    draw_risers(layout, risers)
 
     # supply labels on the left ring bars
     for net, bar_y in (("VSS", bars["VSS"][0]), ("VDD", bars["VDD"][-1])):
@@ -508,33 +543,155 @@ def draw_channels(layout, right_bar):
             layout.track_spans.setdefault(net, []).append((channel, y, spans[net]))
 
 
-def draw_risers(layout, inner_x0, inner_width):
+def plan_risers(layout, inner_x0, inner_width):
+    """Riser of every net that spans channels or is a port: x, bottom, top and via ys."""
     positions = {net: snap(inner_x0 + fraction * inner_width) for net, fraction in RISERS.items()}
     ordered = sorted(positions.values())
     if any(b - a < RISER + 300 for a, b in zip(ordered, ordered[1:])):
         sys.exit("risers too close; widen the rows or move a riser")
+    risers = {}
+    for net, entries in layout.track_spans.items():
+        if net in ("VDD", "VSS"):
+            continue
+        if len(entries) > 1 and net not in positions:
+            sys.exit(f"net {net} spans channels but has no riser")
+        if net in positions and (len(entries) > 1 or net in PORTS):
+            ys = [y for _, y, _ in entries]
+            y0, y1 = min(ys) - VIA2 // 2 - VIA_END, max(ys) + VIA2 // 2 + VIA_END
+            if y1 - y0 < 700:
+                y1 = y0 + 700
+            risers[net] = dict(x=positions[net], y0=y0, y1=y1, ys=ys)
+    return risers
+
+
+def riser_box(riser):
+    return (riser["x"] - RISER // 2, riser["y0"], riser["x"] + RISER // 2, riser["y1"])
+
+
+def gap(a, b):
+    """Distance between two boxes (x0, y0, x1, y1), zero where they touch or overlap.
+
+    Taken as the larger of the x and y gaps, because the deck grows a bottom plate with square
+    corners before it measures capm.2b_a, so a diagonal gap needs the full spacing on one axis.
+    """
+    return max(0, b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+
+
+def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
+    """MIM capacitors in a row above the pair rows, each as close as the risers allow to the
+    point where its top plate drops, with the bottom plates joined and strapped to their net."""
+    if not capacitors:
+        return
+    plate_nets = {cap.bottom for cap in capacitors}
+    if len(plate_nets) > 1:
+        sys.exit(f"MIM bottom plates on {', '.join(sorted(plate_nets))}; one met3 plate needs one net")
+    plate_net = plate_nets.pop()
+    metal3 = [riser_box(riser) for riser in risers.values()]
+    y0 = floor + MIM_PLATE
+    margin = MIM_VIA + VIA3 // 2
+    half_metal4 = VIA3 // 2 + VIA3_METAL
+    placed = []
+
+    # capm placement
+    for cap in capacitors:
+        if cap.top in risers:
+            riser = risers[cap.top]
+            drop_x, land_y = riser["x"], max(riser["ys"])
+            pad = None
+        elif cap.top in MIM_DROPS:
+            entries = layout.track_spans.get(cap.top, [])
+            if len(entries) != 1:
+                sys.exit(f"{cap.name}: net {cap.top} needs exactly one track")
+            drop_x = snap(inner_x0 + MIM_DROPS[cap.top] * inner_width)
+            land_y = entries[0][1]
+            entries[0][2].append(drop_x)
+            pad = (drop_x - RISER // 2, land_y - 350, drop_x + RISER // 2, land_y + 350)
+            if any(gap(pad, box) < METAL3_SPACE for box in metal3):
+                sys.exit(f"{cap.name}: the met3 landing of {cap.top} clashes with a riser")
+        else:
+            sys.exit(f"{cap.name}: net {cap.top} has no riser and no place in MIM_DROPS")
+        centre = snap(drop_x - cap.width / 2)
+        for step in range(0, 20000, GRID):
+            candidates = [(x0, y0, x0 + cap.width, y0 + cap.length)
+                          for x0 in (centre - step, centre + step)]
+            legal = [capm for capm in candidates
+                     if capm[0] + margin <= drop_x <= capm[2] - margin
+                     and capm[0] - MIM_PLATE >= inner_x0
+                     and capm[2] + MIM_PLATE <= inner_x0 + inner_width
+                     and all(gap(capm, box) >= MIM_SPACE for box in metal3)
+                     and all(gap(capm, other["capm"]) >= MIM_APART for other in placed)
+                     and (pad is None or gap(capm, pad) >= MIM_SPACE)]
+            if legal:
+                break
+        else:
+            sys.exit(f"{cap.name}: no place clear of the risers")
+        if land_y >= y0:
+            sys.exit(f"{cap.name}: {cap.top} lands above the capacitor row")
+        placed.append(dict(cap=cap, capm=legal[0], drop_x=drop_x, land_y=land_y, pad=pad))
+
+    # bottom plates and their bar
+    top = max(item["capm"][3] for item in placed) + MIM_PLATE
+    plates = [(capm[0] - MIM_PLATE, capm[1] - MIM_PLATE, capm[2] + MIM_PLATE, top)
+              for capm in (item["capm"] for item in placed)]
+    bar = (min(plate[0] for plate in plates), top - PLATE_BAR, max(plate[2] for plate in plates), top)
+    for box in plates + [bar]:
+        if any(gap(box, other) < WIDE_SPACE for other in metal3):
+            sys.exit("MIM bottom plates clash with a riser")
+        layout.box(MET3, *box)
+
+    # strap to the plate net's track in the next channel above
+    above = [entry for entry in layout.track_spans.get(plate_net, []) if entry[1] > top]
+    if not above:
+        sys.exit(f"no {plate_net} track above the MIM row")
+    _, track_y, xs = min(above, key=lambda entry: entry[1])
+    reach = xs + ([risers[plate_net]["x"]] if plate_net in risers else [])
+    near = min(max((bar[0] + bar[2]) // 2, min(reach)), max(reach))
+    strap_x = snap(min(max(near, bar[0] + STRAP // 2), bar[2] - STRAP // 2))
+    strap = (strap_x - STRAP // 2, top - PLATE_BAR, strap_x + STRAP // 2,
+             track_y + VIA2 // 2 + VIA_END)
+    if any(gap(strap, box) < WIDE_SPACE for box in metal3):
+        sys.exit(f"the {plate_net} strap of the MIM plates clashes with a riser")
+    layout.box(MET3, *strap)
+    layout.cut(VIA2_CUT, strap_x, track_y, VIA2)
+    xs.append(strap_x)
+
+    # top plates and met4 drops
+    # One via3 at the bottom edge of each capm is enough for a capacitor, and it keeps met4 off
+    # the plate. Magic extracts met4 over capm as coupling to the met3 bottom plate.
+    for item in placed:
+        capm, x = item["capm"], item["drop_x"]
+        via_y = capm[1] + margin
+        layout.box(CAPM, *capm)
+        layout.cut(VIA3_CUT, x, via_y, VIA3)
+        layout.cut(VIA3_CUT, x, item["land_y"], VIA3)
+        layout.box(MET4, x - half_metal4, item["land_y"] - half_metal4,
+                   x + half_metal4, via_y + half_metal4)
+        if item["pad"]:
+            layout.box(MET3, *item["pad"])
+            layout.cut(VIA2_CUT, x, item["land_y"], VIA2)
+    drops = sorted((item["drop_x"], item["land_y"], item["capm"][1]) for item in placed)
+    for (x_a, low_a, high_a), (x_b, low_b, high_b) in zip(drops, drops[1:]):
+        if x_b - x_a < 2 * half_metal4 + 300 and low_a < high_b and low_b < high_a:
+            sys.exit("two MIM drops too close in met4")
+
+
+def draw_risers(layout, risers):
     for net, entries in layout.track_spans.items():
         if net in ("VDD", "VSS"):
             for channel, y, xs in entries:
                 draw_track(layout, y, min(xs), max(xs))
             continue
-        riser = net in positions and (len(entries) > 1 or net in PORTS)
-        if len(entries) > 1 and net not in positions:
-            sys.exit(f"net {net} spans channels but has no riser")
+        riser = risers.get(net)
         for channel, y, xs in entries:
-            xs = xs + [positions[net]] if riser else xs
+            xs = xs + [riser["x"]] if riser else xs
             draw_track(layout, y, min(xs), max(xs))
         if riser:
-            x = positions[net]
-            ys = [y for _, y, _ in entries]
-            y0, y1 = min(ys) - VIA2 // 2 - VIA_END, max(ys) + VIA2 // 2 + VIA_END
-            if y1 - y0 < 700:
-                y1 = y0 + 700
-            layout.box(MET3, x - RISER // 2, y0, x + RISER // 2, y1)
-            for y in ys:
+            x = riser["x"]
+            layout.box(MET3, *riser_box(riser))
+            for y in riser["ys"]:
                 layout.cut(VIA2_CUT, x, y, VIA2)
             if net in PORTS:
-                layout.label(MET3, net, x, y1 - 200, RISER, RISER)
+                layout.label(MET3, net, x, riser["y1"] - 200, RISER, RISER)
 
 
 def draw_track(layout, y, x0, x1):

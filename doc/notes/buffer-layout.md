@@ -6,20 +6,21 @@ The buffer core is drawn by layout/gs_buf.py with gdstk into build/gds/gs_buf.gd
 build/venv/bin/python layout/gs_buf.py
 ```
 
-The script reads every device of spice/gs_buf.spice with its nets, W and L, and draws one nf=1 transistor for each, so that LVS and mismatch see the same devices as the schematic. Devices are placed by their name group (xm11a, xm5, ...), so a change of unit size or of the number of units in a group needs no edit. Only a new group needs a place in one of the row lists, and the script stops with a message when a group has none. The split pair is the exception: its pattern holds exactly six M1A and M2A units and three M1B and M2B units, and another count stops the script until the pattern is redrawn.
+The script reads every device of spice/gs_buf.spice with its nets, W and L, and draws one nf=1 transistor for each, so that LVS and mismatch see the same devices as the schematic. Each MIM capacitor becomes one capm rectangle of exactly its w and l, because Magic takes both from that rectangle. Devices are placed by their name group (xm11a, xm5, ...), so a change of unit size or of the number of units in a group needs no edit. Only a new group needs a place in one of the row lists, and the script stops with a message when a group has none. The split pair is the exception: its pattern holds exactly six M1A and M2A units and three M1B and M2B units, and another count stops the script until the pattern is redrawn.
 
 ## Floorplan
 
-The core is 53.5 by 86.9 um, and signoff gives its area as 4651 um2. NMOS rows are at the bottom and PMOS rows above them, with each row followed by its own wiring channel.
+The core is 50.0 by 88.3 um, and signoff gives its area as 4414 um2. NMOS rows are at the bottom and PMOS rows above them, with each row followed by its own wiring channel. The two MIM capacitors stand above the pair rows, over the tail row.
 
 | Region | Row, bottom up | Devices, left to right |
 |---|---|---|
 | p-substrate | output | MBN, MBA, MBB, SBL, then M5/M6 interdigitated with a dummy at each end, then MC6, SOUT, SCS |
-| p-substrate | left | DA1, then M9B, M9A, M7, M11A, M11B interdigitated with a dummy at each end, then SA1, SD1 |
+| p-substrate | left | M9B, M9A, M7, M11A, M11B interdigitated with a dummy at each end, then SA1, SD1 |
 | p-substrate | right | SD2, SA2, then M10B, M10A, M8, M12A, M12B as in the left row, then DA2 |
 | n-well | pair, rows 1 and 2 | split pair, two rows facing one channel |
 | n-well | pair, row 3 | split pair |
 | n-well | tail | six MT units, then MTS |
+| met3 and capm, over the tail row | MIM | CC1, CS riser, CD2 |
 | n-well | mirror | M3/M4 interdigitated with a dummy at each end, then MBP, SG |
 
 Interdigitated rows are mirror-symmetric. Half of each group's units are spread evenly over the left half of the row, and the right half is the mirror image, so every group has its centroid at the row centre. A group with an odd count puts one unit in the middle. In the left row this gives the pattern below (a = M11A, b = M11B, 7 = M7, 9 = M9A, d = M9B diode, x = dummy), and the right row is the same with M12A, M12B, M8, M10A and M10B.
@@ -48,6 +49,14 @@ The a and b sets are point-symmetric about the centre cell, and the d set is the
 
 Rows 1 and 2 face one shared channel, with row 2 mirrored. Row 2 is shifted sideways by the smallest step that keeps its met1 stubs clear of the stubs of row 1 (1.0 um with today's sizes). The shift moves a third of every device, so the centroids stay common. Short pair units can leave no such shift, and the script then gives each pair row its own channel.
 
+### MIM capacitors
+
+The edge-damping capacitors CC1 (9 by 9 um, C1 to OUT) and CD2 (6.5 by 6.5 um, D2 to OUT) stand side by side in the one place that the risers leave free. Above pair row 3 only the CS riser still runs between the BL and G34 risers, and it ends in the tail channel. Both capm bottoms sit 0.14 um above the lower edge of the ring bar over pair row 3, so the plates cover the tail row and not the pair channels, where A1, A2 and D2 run.
+
+Each capm keeps 1.34 um from the met3 of every riser, measured on the x or the y axis alone (gs_buf layout DRC failures, "MIM clearance to the risers"). The script places each capacitor as near as that allows to centred on the point where its top plate drops. CC1 is held right of the INP riser and CD2 left of the INN riser, which puts the CD2 drop 1.8 um inside its right edge.
+
+The first build of the new netlist stopped on the MIM lines, because the reader took W and L from the token positions of a transistor line. The reader now parses MIM lines on their own.
+
 ### Rings
 
 The NMOS rows sit in a p+ tap ring (VSS) with a tap bar between rows, and the PMOS rows in an n+ tap ring (VDD) inside the n-well, built the same way. Each ring carries li1 and met1 with contacts every 0.51 um. The p+ ring is the only substrate tap, so VSS is the one ground.
@@ -56,7 +65,12 @@ The NMOS rows sit in a p+ tap ring (VSS) with a tap bar between rows, and the PM
 
 Every source, drain and gate contact has a met1 stub that runs up (down in the mirrored pair row) into the channel of its row, where a via1 lands it on the met2 track of its net. Each row has a fixed list of tracks in layout/gs_buf.py, and the supply tracks end on the ring bars. Nets that appear in more than one channel are joined by vertical met3 risers at fixed fractions of the core width. The ports are labelled on met3 (VBT, EN_I, EN_N, INP, INN, OUT) and met1 (VDD and VSS on the rings) with text on the kit's label layers and pin shapes on its pin layers.
 
-Node A needed the most care (next section). A1 and A2 have the lowest track in their rows, so their stubs are short, and they keep 0.8 um of extra clearance to the next track. They never run beside each other: VDD lies between them in the pair channels and VSS in the output channel. Diffusion contacts on A1 and A2 carry three cuts at the head end of the device instead of a column along its whole width. These drains carry under 1 uA, and the shorter li1 strip takes about 4 fF off each node. Every other diffusion has a full column of cuts. Gate poly runs across the full gate length only for the 0.13 um endcap, then narrows to 0.37 um under the gate contact, which keeps the long gates (the pair, DA1) from carrying a wide poly head.
+Node A needed the most care (next section). A1 and A2 have the lowest track in their rows, so their stubs are short, and they keep 0.8 um of extra clearance to the next track. They never run beside each other: VDD lies between them in the pair channels and VSS in the output channel. Diffusion contacts on A1 and A2 carry three cuts at the head end of the device instead of a column along its whole width. These drains carry under 1 uA, and the shorter li1 strip takes about 4 fF off each node. Every other diffusion has a full column of cuts. Gate poly runs across the full gate length only for the 0.13 um endcap, then narrows to 0.37 um under the gate contact, which keeps the long gates (the pair, DA2) from carrying a wide poly head.
+
+Both MIM bottom plates are OUT, so they form one met3 shape. Each plate encloses its capm by 0.14 um, a 1 um bar joins their tops above the end of the CS riser, and a 0.6 um strap runs up over the mirror row to a via2 on the OUT track of the mirror channel. Each top plate has one via3 at its bottom edge and drops in met4 to its net. One via is enough for a capacitor, and it keeps met4 off the capm, which Magic would extract as coupling to the bottom plate.
+
+- D2 lands on the top of its own riser, on a via3 stacked over the via2 of the pair-3 channel. It gains 2.7 um of met4, which crosses the CS, INP and INN tracks of that channel.
+- C1 has no riser, so its met4 runs 39.7 um down between the D1 and A1 risers to a via3 and via2 on the C1 track of the left channel. The 167 fF of CC1 itself sits on C1, so this wire matters little.
 
 ## Extracted capacitance
 
@@ -64,30 +78,35 @@ The wiring capacitance below is the sum of every capacitor that Magic extracts o
 
 | Node | Extracted wiring | Schematic estimate | Largest parts |
 |---|---|---|---|
-| A1 | 41.2 fF | 10 fF | VSS 15.6, VDD 6.4, D1 5.1 |
-| A2 | 40.9 fF | 10 fF | VSS 13.3, VDD 6.4, D2 4.8 |
-| D1 | 48.4 fF | none | VSS 16.2, C1 8.2, A1 5.1 |
-| D2 | 48.8 fF | none | VSS 15.6, C2 8.2, A2 4.8 |
-| G34 | 31.4 fF | none | VDD 14.4, OUT 4.4, VSS 4.2 |
-| CS | 39.2 fF | none | INP 8.5, VDD 6.5, D2 4.2 |
-| OUT | 33.3 fF | 30 fF | VSS 8.3, EN_N 7.1, G34 4.4 |
+| A1 | 36.5 fF | 10 fF | VSS 11.8, VDD 5.6, D1 5.0 |
+| A2 | 41.0 fF | 10 fF | VSS 13.9, VDD 5.6, D2 4.8 |
+| D1 | 48.6 fF | none | VSS 15.9, C1 8.5, A1 5.0 |
+| D2 | 49.6 fF | none | VSS 15.9, C2 8.2, A2 4.8 |
+| G34 | 33.6 fF | none | VDD 14.5, OUT 7.0, VSS 4.2 |
+| CS | 38.2 fF | none | INP 7.7, VDD 6.1, D2 3.9 |
+| OUT | 46.9 fF | 30 fF | VDD 10.3, VSS 8.9, EN_N 7.8 |
+| C1 | 26.6 fF | none | D1 8.5, B1 7.8, VSS 6.1 |
 
-The node-A wiring is four times its 10 fF estimate. The devices on node A are larger still. An operating point of the tt deck of that run (5 pF, 0.6 V) gives about 205 fF on A1 and 180 fF on A2, which is the gate capacitance (cgg) of M5, M7 and DA1 (M6, M8 and DA2) plus the junction and overlap capacitance of the drains of M11, the pair, the bleed sink, the ceiling diode and the clamp. Node A then totals about 245 fF and 220 fF. The 70 fF node-A budget of the plan was therefore already exceeded by the devices of today's sizes, before any wiring. The phase margin is what judges it, and it holds at every corner (Results). Each shared M11 and M12 drain gives its two devices 1.11 um2 and 6.37 um of junction each, against 1.74 um2 and 12.58 um in the schematic, which pays back part of the wiring.
+The MIM capacitance itself is a device (two sky130_fd_pr__cap_mim_m3_1 in the extracted netlist) and is not in the table. The node-A wiring is about four times its 10 fF estimate. A1 lost 4.7 fF with DA1, while A2, which kept its diode, is unchanged. OUT carries 14 fF more than on the earlier layout, from the plates, the bar and the strap, mostly to VDD and to G34 under the strap. Each shared M11 and M12 drain gives its two devices 1.11 um2 and 6.37 um of junction each, against 1.74 um2 and 12.58 um in the schematic, which pays back part of the wiring.
 
-To see which wiring matters, we reran the pm deck of that run at ff_hot, 5 pF and 0.6 V with the capacitors of one group of nets removed from its extracted netlist.
+The devices on node A are larger still. On the earlier netlist (pair units of 1.75/5.6 and a diode on each node) an operating point of the tt deck (5 pF, 0.6 V) gave about 205 fF on A1 and 180 fF on A2, which was the gate capacitance (cgg) of M5, M7 and DA1 (M6, M8 and DA2) plus the junction and overlap capacitance of the drains of M11, the pair, the bleed sink, the ceiling diode and the clamp. Node A then totalled about 245 fF and 220 fF. The 70 fF node-A budget of the plan was therefore already exceeded by the devices, before any wiring. We did not repeat that sum on today's netlist. The phase margin is what judges it, and it holds at every corner (Results).
+
+To see which wiring matters, we reran the pm deck of that run at ff_hot, 5 pF and 0.6 V with the wiring capacitors of one group of nets removed from its extracted netlist.
 
 | Capacitors removed | pm_deg |
 |---|---|
-| none | 62.9 |
-| A1 and A2 | 65.7 |
-| D1 and D2 | 63.9 |
-| CS, G34, E6, OUT, INP and INN, or B1 to C2 | 62.9 to 63.2 |
+| none | 67.0 |
+| A1 and A2 | 69.6 |
+| D1 and D2 | 67.9 |
+| C1 and C2 | 67.1 |
+| B1 and B2 | 66.7 |
+| CS, G34, E6, OUT, INP and INN | 67.8 |
 
-Node-A wiring costs about 0.07 deg per fF, so it is the only wiring worth more effort. For comparison the schematic, which no longer carries wire estimates, gives 65.5 deg at that point (pm, ff_hot, 5 pF, 0.6 V, `--schematic`).
+Node-A wiring costs about 0.034 deg per fF (2.6 deg for 77.5 fF), half of the 0.07 deg per fF measured on the earlier netlist, and it is still the wiring most worth more effort. The D wiring is worth about 1 deg. The OUT wiring, plates included, is worth less than 0.1 deg (67.0 with OUT alone removed). For comparison the schematic, which no longer carries wire estimates, gives 69.3 deg at that point (`signoff sim signoff/gs_buf.toml pm --schematic`).
 
 ## Node-A attempts
 
-Once the first cut passed DRC and LVS, node A carried 77 fF of wiring and the phase margin had almost no room. Each step below was extracted with `signoff extract` and checked with the pm bench at 5 pF and 0.6 V, the worst condition at every corner.
+Once the first cut passed DRC and LVS, node A carried 77 fF of wiring and the phase margin had almost no room. Each step below was extracted with `signoff extract` and checked with the pm bench at 5 pF and 0.6 V, the worst condition at every corner. All of them were made on the earlier netlist.
 
 | Layout | A1 wiring | A2 wiring | pm_deg, ff_hot | pm_deg, tt |
 |---|---|---|---|---|
@@ -100,6 +119,8 @@ Once the first cut passed DRC and LVS, node A carried 77 fF of wiring and the ph
 
 In the first cut the three met1 stubs of each device ran side by side down its full width, 0.3 to 0.4 um apart, and the node-A stubs coupled to the gate and source stubs next to them. The largest single gain came from sharing the M11 and M12 drains. Moving the bleed sinks MBA and MBB from the output row into the left and right rows took only 1 fF off A1 and nothing off A2, so they stayed in the output row.
 
+On today's netlist the final layout, with the MIM capacitors added, gives 36.5 fF on A1 and 41.0 fF on A2, and the phase margin has 7 deg of room at ff_hot (Results). No further node-A step was needed.
+
 ## Results
 
 One whole `signoff run signoff/gs_buf.toml` (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS.
@@ -108,22 +129,24 @@ One whole `signoff run signoff/gs_buf.toml` (drc, lvs, pex and the pm bench at f
 |---|---|
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | match in netgen |
-| phase_margin | at least 62.9 deg, worst at ff_hot, 5 pF, 0.6 V |
+| phase_margin | at least 67.0 deg, worst at ff_hot, 5 pF, 0.6 V |
 | faults | pair_fill_live caught by lvs |
 
 | pm_deg at 5 pF and 0.6 V | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| extracted layout | 64.1 | 65.8 | 62.9 | 64.4 | 65.3 |
+| extracted layout | 69.0 | 71.3 | 67.0 | 69.7 | 69.3 |
+| schematic | 71.3 | 73.4 | 69.3 | 71.6 | 71.9 |
 
-At 20 and 50 pF and at 0.05 V every margin is above 70 deg. Above 90 degrees these figures show the low loop gain at 0.05 V, not extra margin.
+The schematic row comes from `signoff sim signoff/gs_buf.toml pm --schematic` on the same netlist, so the layout costs 1.8 to 2.5 deg. At 20 and 50 pF and at 0.05 V every margin of the extracted layout is above 73 deg. Above 90 degrees these figures show the low loop gain at 0.05 V, not extra margin. On the earlier netlist the worst margin of its layout was 62.9 deg at ff_hot.
 
 ## Limits of this layout
 
 - The extraction is capacitance only, so the resistance of the three-cut contacts on node A is not simulated. Those drains carry under 1 uA, so we expect no measurable effect.
 - The pair pattern is fixed to the 6:6:3:3 unit count.
-- Other sizes were drawn from two scratch netlists, and both passed drc and lvs (`signoff run --only drc,lvs` on a copy of the project). One had pair units of 3/0.35 (which drop the facing channel), NL-NCM units of 4/0.5, output units of 6/0.5 and mirror units of 8/2. The other had six M11A and M12A units, six M5 units and nine tail units.
+- Other sizes were drawn from two scratch netlists before the MIM capacitors were added, and both passed drc and lvs (`signoff run --only drc,lvs` on a copy of the project). One had pair units of 3/0.35 (which drop the facing channel), NL-NCM units of 4/0.5, output units of 6/0.5 and mirror units of 8/2. The other had six M11A and M12A units, six M5 units and nine tail units.
+- Every MIM bottom plate must be on one net, and the capacitors must fit in one row above the pair rows, clear of the risers. The script stops with a message otherwise. A top-plate net with no riser needs its drop in MIM_DROPS of layout/gs_buf.py.
 - Only gs_buf is drawn, and the check covers phase margin on the buffer alone. Wake-up and slew on the extracted buffer are judged in the channel's configuration once it uses this layout.
 
 ## Layout fault
 
-tests/faults/pair_fill_live.patch draws the three fill cells of the pair array as the template M1A unit itself instead of a shorted copy of it. M1A then has nine live units, so LVS fails on its width (15.75 um in the layout against 10.5 um in the schematic) while DRC stays clean. It is listed as a fault in signoff/gs_buf.toml. On a copy of the project, LVS passed before the patch was applied and failed after it. A first candidate reversed the track-order test of the facing pair rows, but the search then found the same shift as before, so nothing shorted and LVS passed. It was not kept.
+tests/faults/pair_fill_live.patch draws the three fill cells of the pair array as the template M1A unit itself instead of a shorted copy of it. M1A then has nine live units, so LVS fails on its width (19.8 um in the layout against 13.2 um in the schematic) while DRC stays clean. It is listed as a fault in signoff/gs_buf.toml. On a copy of the project, LVS passed before the patch was applied and failed after it. A first candidate reversed the track-order test of the facing pair rows, but the search then found the same shift as before, so nothing shorted and LVS passed. It was not kept.
