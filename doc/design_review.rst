@@ -3,7 +3,9 @@ Design review
 
 The plan was read before any design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, DR1 to DR17, each with its failing case. A second reading of the revised plan added DR18 and DR19, and each was simulated here before it was fixed. Every fix is in the circuits as they stand. No limit was eased.
 
-The result column gives the state of the covering rows in the whole ``signoff run signoff/goldcrest.toml`` on commit 92a3cc1, on the schematic, and names the rows that are still open. Rows judged on extracted transistors run on the schematic until the buffer is drawn.
+A later reading of the first landing, against its netlists and its signed-off runs, found DR20 to DR25. They are fixed in the circuits and testbenches as they stand, and the architecture's revisions follow them.
+
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on commit 6335ee0, and names the rows that are still open. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -26,47 +28,47 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - blocks wake_100u and wake_10u
      - A 1:5 NMOS copy feeds a 5U PMOS diode, with five times the gm and slew current on VBP.
      - exc_10u, exc_100u and wake_100u at every corner
-     - met (exc worst 2.36 %, wake_100u worst 18.8 us at fs_hot)
+     - met (exc worst 2.47 %, wake_100u worst 18.6 us at fs_hot)
    * - DR3
      - Near V_DS7 = Vt the paper's eqs. (6) and (12) give A_I near 7 and a node-A pole near 0.55 gm7/C_A, about 33 degrees at 5 pF for a node A sized by the old rule.
      - blocks phase_margin
      - Budget from eqs. (6), (12) and (13) with short NMOS channels, then K1 and x set by the pm testbench. The hand calculation and its comparison with the simulation are in the buffer notes.
      - phase_margin at 5, 20 and 50 pF, 0.05 and 0.6 V, every corner
-     - met on the schematic (worst 65 degrees at ff_hot); the extracted buffer is not drawn yet
+     - met on the extracted buffer (worst 67.0 degrees at ff_hot)
    * - DR4
      - M11A puts M9A at the triode edge of M7, so M9A sinks about 0.73 of M9B's current and V_DS7 falls to about 15 mV.
      - risks phase_margin and buffer_error
      - x solved with both triode factors (x = 4).
      - vds7 at every corner, against the hand calculation in the buffer notes
-     - reported: 34 to 52 mV, one to two thermal voltages
+     - reported: 33.5 to 52.0 mV, one to two thermal voltages
    * - DR5
      - Node A cannot rise above the pair's common source, so the fall slew at ff_hot is about 0.65 V/us with an M5 sized at ss_cold.
      - blocks slew_fall
      - M5 and M6 are wide, short devices sized at the fs_hot ceiling, and the pair is long with its n-well at VDD.
      - slew_fall at every corner
-     - met on the schematic (worst 3.15 V/us at fs_hot)
+     - met on the extracted buffer (worst 2.61 V/us at fs_hot)
    * - DR6
      - The kit's sf is fast NMOS with slow PMOS, so the plan's sf_cold was the best case for pair headroom; the worst is the kit's fs at 85 C and 1.62 V.
      - risks buffer_error and slew_fall
      - Corners tt, ss_cold, ff_hot, fs_hot and sf_cold.
      - every row at the five corners; buffer_error at 0.05 V at fs_hot
-     - met (buffer_error worst 10.7 mV at fs_hot and 0.6 V)
+     - met (buffer_error worst 11.1 mV at fs_hot and 0.6 V)
    * - DR7
      - The separate cascode bias diode conducts 1.2 to 4 uA in power-down with its gate clamped to VSS.
      - blocks pd_current
      - No separate cascode bias line. Each U cell has a self-biased cascode on VBP.
      - pd_current at every corner, 1.62 and 1.98 V, both ranges
-     - met (worst 53.7 nA at fs_hot)
+     - met (worst 57.2 nA at fs_hot)
    * - DR8
      - At wake the cascode line lags the VBP diode, VBP undershoots and the excitation overshoots.
      - risks wake_100u and model_wake
      - One VBP line with self-biased cascodes, so there is no start-up order.
      - wake rows at every corner; SENSE overshoot printed by the wake testbench
-     - met; overshoot printed
+     - met; the SENSE overshoot is now a gated row (DR25)
    * - DR9
      - In the 100 uA range SENSE reaches I R before VTH rises, and OPEN reports an open sensor at every wake.
      - minor, functional
-     - The comparator output is clamped until EN_D.
+     - OPEN is held low until EN_D. Since DR25 the comparator's own clamps release with EN_I, and EN_D gates OPEN.
      - function at every corner (OPEN below 0.3 VDD through every wake)
      - met
    * - DR10
@@ -80,7 +82,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - risks buffer_error at 0.6 V
      - A low-overdrive tail line VBT.
      - buffer_error at 0.6 V at sf_cold
-     - met (8.7 mV at sf_cold and 0.6 V)
+     - met (10.0 mV at sf_cold and 0.6 V)
    * - DR12
      - model_wake has only a max, so a signed error of -40 % would meet it.
      - minor
@@ -92,17 +94,17 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - blocks wake_100u
      - Short cascode at least ten times wider (W=30 L=0.35 on a W=3 L=12 main device).
      - wake_100u at every corner
-     - met (sf_cold 9.4 us, worst fs_hot 18.8 us)
+     - met (sf_cold 9.2 us, worst fs_hot 18.6 us)
    * - DR14
      - At sf_cold a 1:5 copy near its saturation edge adds 0.2 to 0.6 % and takes the excitation to about 3.2 %.
      - risks exc_10u and exc_100u
      - The copy has its own cascode and keeps at least 0.3 V of margin, printed by the exc testbench.
      - exc_10u, exc_100u at sf_cold; copy_margin_mv
-     - met (2.36 %, margin 300 mV)
+     - met (2.47 % at sf_cold)
    * - DR15
      - With the tail off, lvt leakage pulls the comparator output to VDD at fs_hot and drives OPEN into its clamp with microamps.
      - blocks pd_current and function
-     - Output clamped to VSS and mirror gate to VDD while EN_D is low, before the inverters.
+     - Output clamped to VSS and mirror gate to VDD in power-down, before the inverter (released by EN_D at first, by EN_I since DR25).
      - pd_current at fs_hot and 1.98 V; function at every corner
      - met
    * - DR16
@@ -110,22 +112,58 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - minor
      - Budget corrected. The buffer tail also has a series switch, and the idle range cells an NMOS switch to SENSE.
      - pd_current at every corner
-     - met (53.7 nA at fs_hot, 1.98 V)
+     - met (57.2 nA at fs_hot, 1.98 V)
    * - DR17
      - The first corner set paired VTH extremes with the wrong resistor corners.
      - minor
      - fs_hot takes high R and C, sf_cold low R and C.
      - open_threshold at every corner
-     - met (0.856 to 0.951 V)
+     - met (0.857 to 0.952 V)
    * - DR18
      - With an open sensor SENSE stays near VDD through power-down. At the next wake A2 floats high and M6 draws its full drive through M3 for as long as EN is high. A scratch run at tt showed 516 uA in the buffer.
      - blocks power_enabled with an open sensor
      - Equal bleed sinks of about 36 nA on A1 and A2, derived from VBT inside gs_buf.
      - power_open_sensor and function at every corner (two wakes with the sensor open)
-     - met (worst 22 uW at ff_hot)
+     - met (worst 22.2 uW at ff_hot)
    * - DR19
      - EN_D released the comparator about 1 us after EN while VTH settles in about 3 us, and the function testbench woke only at 0.3 V on SENSE, where the race could not show. With the early release patched into a copy, EN_D came 1.2 to 1.9 us before VTH had settled, although OPEN did not pulse with the present sizes.
      - minor, functional
      - EN_D trips on a ramp charged into three times the VTH filter by the same kind of current. The function testbench wakes at 60 kOhm and 6 kOhm too.
      - open_valid, open_valid_time and function at every corner
-     - met (EN_D 0.59 us after VTH at sf_cold)
+     - met (EN_D 0.52 us after VTH at sf_cold)
+   * - DR20
+     - In power-down the IBIAS clamp sank the chip's 1 uA reference, so the channel took about 1.05 uA between samples, counted as the power row counts the reference.
+     - blocks pd_current under the channel's own power accounting
+     - IBIAS reaches the reference diode through an NMOS switch on EN_I (W=100 L=0.5, weak inversion at ss_cold), and the clamp sits on the inner node. Every testbench that passes through power-down takes the reference from a kit PMOS mirror on VDD. A W=10 switch first dropped 516 mV at ss_cold and starved the reference by 9 %.
+     - pd_current and function at every corner; the wake rows with the reconnection; ibias_compliance (reported)
+     - met (pd_current worst 57.2 nA at fs_hot, 1.98 V; function met at every corner; pin at 0.81 to 0.87 V)
+   * - DR21
+     - The split pair ran in moderate inversion (gm/ID 11.8 at tt) although the specification names weak inversion, and the README called it weak-inversion. A 24/1 pair (gm/ID 20.8) read -35 mV at fs_hot and 0.05 V.
+     - the specification's circuit description is not met
+     - The pair moved to 2.2/4.45 units, as far as the falling slew at fs_hot allows (2.8/3.5 gave 1.70 V/us). Four sizes are recorded in doc/notes/buffer-pair-inversion.md. The documents state the level as measured, and weak_inversion stays on the pending list.
+     - pair_gmid_m1a and pair_gmid_m2b (reported, every corner, 0.05, 0.3 and 0.6 V); buffer_error, phase_margin, slew_fall
+     - reported: gm/ID 13.2 to 13.5 at tt, 8.5 to 11.0 at fs_hot, 16.4 to 17.2 cold; weak_inversion pending
+   * - DR22
+     - With OUT at 0.05 V the output NMOS is in triode, the loop gain falls to about 9 dB at fs_hot, and the error between the three points of buffer_error is not sampled.
+     - risks buffer_error
+     - One DC sweep of 0.05 to 0.6 V for each mismatch sample. The most positive and the most negative error of each sample are judged apart, because the signed worst point changes sign between samples and its sigma measures that split, not the mismatch.
+     - buffer_error_sweep_high and buffer_error_sweep_low (30 samples, tt and fs_hot); loop_gain_low_input (reported)
+     - met (most negative -11.6 mV at fs_hot, most positive 8.5 mV at tt); loop gain at 0.05 V 7.1 dB at fs_hot, 18.6 dB at tt
+   * - DR23
+     - The wake testbench measured OUT against its own final value only, so an OUT 20 mV away from SENSE passed and an OUT that never moved gave a negative time.
+     - risks wake_10u and wake_100u
+     - The testbench prints no wake time when OUT settles more than 12 mV from SENSE or never leaves its starting level. A patch that swaps the buffer's enables in the channel is a planted fault.
+     - wake rows; the fault buffer_enable_swapped
+     - met (wake_10u worst 5.57 us at fs_hot); the fault is caught
+   * - DR24
+     - A 0.1 to 0.6 V step into 5 pF overshot by 150 to 340 mV, and the slew testbench ran at 20 pF only.
+     - risks phase_margin and function
+     - Two MIM capacitors from OUT into D2 (88 fF) and C1 (167 fF) turn node A before OUT reaches its target. The A1 ceiling diode was removed. Sixteen variants are recorded in doc/notes/buffer-step-overshoot.md.
+     - overshoot_rise_5p and overshoot_fall_5p (at most 100 mV), step_settling at 5 and 50 pF, every corner
+     - met (worst 68 mV rising at fs_hot, 78 mV falling at sf_cold, at 5 pF; slew_rise 2.35 V/us at ss_cold, slew_fall 2.61 V/us at fs_hot)
+   * - DR25
+     - In the 100 uA range SENSE overshot its final value at wake by 75 to 145 mV at 500 Ohm.
+     - minor
+     - Traced to the idle range cells' common drain, charged to VDD in power-down and dumped into SENSE when the range switch closed. The switch now closes on EN_D with that node clamped to VSS until then. A smaller overshoot at 60 kOhm came from the comparator's release at EN_D kicking VBN, and its clamps now release with EN_I.
+     - wake_overshoot_100u (at most 5 mV), wake_exc_peak_10u and wake_exc_peak_100u (reported)
+     - met (0 mV at every corner; peak current 152 uA at fs_hot, 500 Ohm, while SENSE is still rising)

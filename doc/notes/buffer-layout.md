@@ -145,7 +145,7 @@ The schematic row comes from `signoff sim signoff/gs_buf.toml pm --schematic` on
 - The pair pattern is fixed to the 6:6:3:3 unit count.
 - Other sizes were drawn from two scratch netlists before the MIM capacitors were added, and both passed drc and lvs (`signoff run --only drc,lvs` on a copy of the project). One had pair units of 3/0.35 (which drop the facing channel), NL-NCM units of 4/0.5, output units of 6/0.5 and mirror units of 8/2. The other had six M11A and M12A units, six M5 units and nine tail units.
 - Every MIM bottom plate must be on one net, and the capacitors must fit in one row above the pair rows, clear of the risers. The script stops with a message otherwise. A top-plate net with no riser needs its drop in MIM_DROPS of layout/gs_buf.py.
-- Only gs_buf is drawn, and the check covers phase margin on the buffer alone. Wake-up and slew on the extracted buffer are judged in the channel's configuration once it uses this layout.
+- Only gs_buf is drawn, and this configuration covers the phase margin of the buffer alone. Wake-up, slew and every other row of the channel run on this extracted netlist in signoff/goldcrest.toml, where gs_buf has its layout key.
 
 ## Layout fault
 

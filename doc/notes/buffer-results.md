@@ -106,6 +106,17 @@ The 35 fF case ran pm at tt, ff_hot and fs_hot and slew_load at all five corners
 
 The function testbench also gives func_ok = 1 at ss_cold, ff_hot and sf_cold, with power_open_sensor at most 22.2 uW (ff_hot).
 
-## Not run
+## On the extracted buffer
 
-The wake, power and pd testbenches at ss_cold, ff_hot and sf_cold, the wake at 5k and 500, noise, the extracted layout and mismatch runs of the channel testbenches were not run on this design.
+The whole sign-off run of commit 6335ee0 (README, Results) simulated the extracted layout of this design. Its phase margins at 5 pF and 0.6 V came out 1.9 to 2.6 deg below the schematic figures above, and its mismatch rows about 2 mV wider:
+
+| 30 samples, fs_hot, 0.6 V | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) |
+|---|---|---|---|
+| buferr, schematic (`signoff sim --schematic`) | -3.29 | 1.98 | 9.23 |
+| buferr, extracted layout (`signoff sim`) | -3.79 | 2.44 | 11.11 |
+
+Capacitance-only extraction adds no DC path, and signoff renumbers the extracted devices, so the two runs draw their mismatch in a different order. We take the difference as the spread of a 30-sample estimate (about 13 % in sigma), but note that buffer_error keeps only 0.9 mV of margin at fs_hot on the extracted buffer, and buffer_error_sweep_low 0.4 mV.
+
+## Not run on the schematic
+
+The wake, power and pd testbenches at ss_cold, ff_hot and sf_cold, the wake at 5k and 500, noise and mismatch runs of the channel testbenches were not run on the schematic of this design. They ran on the extracted buffer in the sign-off run.
