@@ -63,5 +63,9 @@ echo "err_worst_mv = $&worst"
 echo "vin_worst_v = $&vworst"
 echo "err_high_mv = $&highest"
 echo "err_low_mv = $&lowest"
+
+set wr_singlescale
+set wr_vecnames
+wrdata buferr_sweep.dat v(in) err
 .endc
 .end

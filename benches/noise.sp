@@ -20,5 +20,11 @@ echo "noise_out_op_mv = $&out_op_mv"
 noise v(out) iref dec 20 10 100k
 let vn_out_uv = onoise_total*1e6
 echo "vn_out_uv = $&vn_out_uv"
+
+* the spectrum stays in the first noise plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 .endc
 .end

@@ -53,5 +53,9 @@ let ugfmhz = funity / 1e6
 echo "pm_deg = $&pmdeg"
 echo "loop_gain_db = $&dcgain"
 echo "ugf_mhz = $&ugfmhz"
+
+set wr_singlescale
+set wr_vecnames
+wrdata pm.dat gain_db phase_deg
 .endc
 .end

@@ -1,0 +1,139 @@
+// Behavioural model of the goldcrest-sense channel, for chip-level simulation.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
+    inout VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN;
+    electrical VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN;
+    electrical clock, bias, cells;       // time since EN in us, bias and range-cell turn-on
+
+    // REFERENCE INPUT
+    parameter real v_ibias = 0.84;       // IBIAS pin while enabled (V)
+    parameter real r_ibias = 20e3;       // reference diode slope (Ohm)
+
+    // EXCITATION
+    parameter real n_base = 10;          // cells on in both ranges
+    parameter real n_range = 100;        // cells on in the 100 uA range
+    parameter real exc_error = 0;        // current error with SENSE at 0 V
+    parameter real exc_slope = 0;        // current error per volt on SENSE (1/V)
+    parameter real v_headroom = 0.12;    // VDD minus SENSE where the always-on cells lose half (V)
+    parameter real v_knee = 0.15;        // width of their compliance knee (V)
+    parameter real v_headroom_range = 0.85;  // the same for the range cells and their switch (V)
+    parameter real v_knee_range = 0.02;  // width of the range cells' knee (V)
+    parameter real k_comp = 0;           // bias-line share moved per volt of SENSE above v_comp (1/V)
+    parameter real v_comp = 0.9;         // the comparator's trip, above which its input channel is formed (V)
+    parameter real v_comp_width = 0.1;   // exponential slope of that channel below the trip (V)
+    parameter real c_sense = 0;          // SENSE pin capacitance (F)
+
+    // TURN-ON
+    parameter real t_on = 1.3;           // EN to bias turn-on (us)
+    parameter real tau_on = 0.5;         // bias settling (us)
+    parameter real sr_on = 5;            // fastest bias turn-on (1/us)
+    parameter real t_ready = 4.0;        // EN to EN_D: range cells join SENSE, OPEN valid (us)
+    parameter real tau_range = 1.0;      // settling after the range cells join (us)
+    parameter real tau_off = 0.05;       // power-down reset of every state (us)
+
+    // BUFFER
+    parameter real gbw = 0.5e6;          // unity-gain bandwidth into c_fit, OUT at 0.3 V (Hz)
+    parameter real gbw_low = 0.45e6;     // the same with OUT at 0.05 V, output NMOS in triode (Hz)
+    parameter real sr_rise = 3e6;        // rising slew into c_fit (V/s)
+    parameter real sr_fall = 6e6;        // falling slew into c_fit (V/s)
+    parameter real c_fit = 20e-12;       // load at which gbw and both slews were taken (F)
+    parameter real v_offset = 0;         // OUT minus SENSE at 0 V (V)
+    parameter real gain_error = 0;       // OUT minus SENSE per volt of SENSE
+    parameter real r_clamp = 1e3;        // OUT to VSS in power-down (Ohm)
+
+    // COMPARATOR
+    parameter real v_threshold = 0.9;    // SENSE level that asserts OPEN (V)
+    parameter real v_step = 5e-3;        // width of the comparator step (V)
+    parameter real r_open = 1e3;         // OPEN output resistance (Ohm)
+
+    // SUPPLY
+    parameter real i_quiescent = 16e-6;  // enabled supply current less the sensor's (A)
+    parameter real i_powerdown = 1e-9;   // power-down supply current (A)
+
+    real vdd, en, high, on_target, range_target, tau_bias, tau_cells;
+    real i_ref, cells_on, i_exc, drive;
+    real v_target, error, share, gm, i_limit, i_out, ready, v_open;
+
+    analog function real step;
+        input x, width;
+        real x, width;
+        begin
+            step = 0.5 * (1 + tanh(x / width));
+        end
+    endfunction
+
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            if (x > 40 * width)
+                softplus = x;
+            else
+                softplus = width * ln(1 + exp(x / width));
+        end
+    endfunction
+
+    analog begin
+        vdd = V(VDD, VSS);
+        en = step(V(EN, VSS) - vdd / 2, 0.02);
+        high = step(V(RANGE, VSS) - vdd / 2, 0.02);
+
+        // CLOCK
+        // The clock counts microseconds while EN is high and drains within tau_off when it falls,
+        // so every turn-on below restarts from zero at the next wake.
+        I(clock) <+ 1e-6 * ddt(V(clock)) - en + (1 - en) * V(clock) / tau_off;
+
+        // TURN-ON
+        on_target = en * step(V(clock) - t_on, 0.02);
+        range_target = en * high * step(V(clock) - t_ready, 0.02);
+        tau_bias = tau_off + en * (tau_on - tau_off);
+        tau_cells = tau_off + en * (tau_range - tau_off);
+        // As the comparator's SENSE-side input forms its channel, SENSE lifts the comparator
+        // tail, whose cascode gate on VBN moves the bias line.
+        drive = k_comp * softplus(V(SENSE, VSS) - v_comp, v_comp_width);
+        I(bias) <+ 1e-6 * ddt(V(bias)) - sr_on * tanh((on_target - V(bias)) / (sr_on * tau_bias))
+                   - 1e-6 * ddt(drive);
+        I(cells) <+ 1e-6 * ddt(V(cells)) - sr_on * tanh((range_target - V(cells)) / (sr_on * tau_cells))
+                    - 1e-6 * ddt(drive);
+
+        // REFERENCE INPUT
+        // The pin sinks the reference only while enabled, so the chip's source sits at its
+        // own compliance in power-down.
+        i_ref = en * softplus(V(IBIAS, VSS) - v_ibias, 5e-3) / r_ibias;
+        I(IBIAS, VSS) <+ i_ref + 1e-12 * V(IBIAS, VSS);
+
+        // EXCITATION
+        // The range cells pass a switch, so they leave the 100 uA range well before the others.
+        cells_on = n_base * V(bias) * step(V(VDD, SENSE) - v_headroom, v_knee)
+                   + high * (n_range - n_base) * V(cells) * step(V(VDD, SENSE) - v_headroom_range, v_knee_range);
+        i_exc = cells_on * i_ref * (1 + exc_error + exc_slope * V(SENSE, VSS));
+        I(VDD, SENSE) <+ i_exc;
+        I(SENSE, VSS) <+ c_sense * ddt(V(SENSE, VSS));
+
+        // BUFFER
+        v_target = V(SENSE, VSS) * (1 + gain_error) + v_offset;
+        error = v_target - V(OUT, VSS);
+        // bandwidth taken linearly from 0.05 to 0.3 V on OUT and held outside
+        share = softplus((V(OUT, VSS) - 0.05) / 0.25, 0.05) - softplus((V(OUT, VSS) - 0.3) / 0.25, 0.05);
+        gm = `M_TWO_PI * (gbw_low + (gbw - gbw_low) * share) * c_fit * V(bias);
+        if (error > 0)
+            i_limit = sr_rise * c_fit * V(bias) + 1e-12;
+        else
+            i_limit = sr_fall * c_fit * V(bias) + 1e-12;
+        i_out = i_limit * tanh(gm * error / i_limit);
+        I(VDD, OUT) <+ max(i_out, 0);
+        I(OUT, VSS) <+ max(-i_out, 0);
+        I(OUT, VSS) <+ (1 - en) * V(OUT, VSS) / r_clamp + 1e-12 * V(OUT, VSS);
+
+        // COMPARATOR
+        ready = en * step(V(clock) - t_ready, 0.02);
+        v_open = vdd * ready * step(V(SENSE, VSS) - v_threshold, v_step);
+        I(OPEN, VSS) <+ (V(OPEN, VSS) - v_open) / r_open;
+
+        // SUPPLY
+        I(VDD, VSS) <+ en * i_quiescent + (1 - en) * i_powerdown;
+    end
+endmodule

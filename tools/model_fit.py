@@ -1,0 +1,286 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Settling levels of the excitation turn-on, as a share of the final current. The wake-up
+# rows end at 0.6 mV on 50 mV to 0.6 V, so 1.2e-2 and 1e-3 lie inside.
+LEVELS_LOW = (0.9, 0.7, 0.5, 0.3, 0.1, 0.03, 0.01, 0.003, 0.001, 0.0005)
+LEVELS_HIGH = (0.97, 0.95, 0.93) + LEVELS_LOW
+
+STEP_WIDTH = 0.02  # us, the smooth steps of the model
+# V, the exponential slope of the comparator coupling below its trip. Left free, the ramp
+# alone picks the steepest slope and mispredicts the 60 kOhm wake-up by up to 19 %.
+COMP_WIDTH = 0.1
+GRID_US = 0.01
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# SIMULATOR OUTPUT
+
+def parse_figures(text):
+    """Every "name = number" line of an ngspice log; a garbled number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"garbled figure {name} = {value}") from None
+        if not math.isfinite(number):
+            raise SimulationError(f"figure {name} is {value}")
+        figures[name] = number
+    return figures
+
+
+def require(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError("missing figures: " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+def read_waveform(path, signals=1):
+    """Time and the signals of an ngspice wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"garbled waveform {path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] < 1 + signals:
+        raise SimulationError(f"waveform {path} has {data.shape[0]} rows of {data.shape[1]}")
+    data = data[:, :1 + signals]
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise SimulationError(f"waveform {path} is not a clean time series")
+    return (time,) + tuple(data[:, k] for k in range(1, 1 + signals))
+
+
+# SETTLING
+
+def rising_edge(time, signal, level):
+    """First time the signal rises through level, interpolated."""
+    above = np.nonzero(signal > level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise SimulationError(f"no rising edge through {level}")
+    k = above[0]
+    share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+
+def settling_times(time, signal, start, final, levels):
+    """Time after start at which signal last leaves each band |signal/final - 1| <= level."""
+    error = np.abs(signal / final - 1)
+    after = time >= start
+    times = []
+    for level in levels:
+        outside = np.nonzero(after & (error > level))[0]
+        if outside.size == 0:
+            raise SimulationError(f"never outside the {level} band after the start")
+        last = outside[-1]
+        if last == time.size - 1:
+            raise SimulationError(f"not settled to the {level} band by the end")
+        # interpolate on the logarithm of the error, which is near linear in an exponential tail
+        e0, e1 = math.log(error[last]), math.log(max(error[last + 1], 1e-30))
+        share = (e0 - math.log(level)) / (e0 - e1) if e0 != e1 else 0.0
+        times.append(time[last] + share * (time[last + 1] - time[last]) - start)
+    return np.array(times)
+
+
+# TURN-ON
+
+def step(x, width=STEP_WIDTH):
+    return 0.5 * (1 + np.tanh(x / width))
+
+
+def turn_on(time_us, t_on, tau_on, sr_on, high=False, t_ready=0.0, tau_range=1.0,
+            n_base=10, n_range=100):
+    """Share of the final excitation after EN, from the model's own turn-on equations."""
+    end = float(np.max(time_us))
+    grid = np.arange(0.0, end + GRID_US, GRID_US)
+    bias = np.zeros_like(grid)
+    cells = np.zeros_like(grid)
+    on_target = step(grid - t_on)
+    range_target = step(grid - t_ready)
+    b = c = 0.0
+    for k in range(1, grid.size):
+        b += GRID_US * sr_on * math.tanh((on_target[k - 1] - b) / (sr_on * tau_on))
+        c += GRID_US * sr_on * math.tanh((range_target[k - 1] - c) / (sr_on * tau_range))
+        bias[k], cells[k] = b, c
+    share = (n_base * bias + (n_range - n_base) * cells) / n_range if high else bias
+    return np.interp(time_us, grid, share)
+
+
+def fit_turn_on(runs, high=False, t_ready=0.0):
+    """Fit t_on, tau_on, sr_on, and tau_range in the 100 uA range, to held-SENSE turn-ons.
+
+    Each run is (time, current, t_en) in seconds; the result is in microseconds. The fit
+    matches the settling times at every level, which is what the wake-up rows read.
+    """
+    levels = LEVELS_HIGH if high else LEVELS_LOW
+    measured = []
+    end = None
+    for time, current, t_en in runs:
+        last = time >= time[-1] - 1e-6
+        final = float(np.mean(current[last]))
+        if final <= 0:
+            raise SimulationError("no excitation current at the end of the run")
+        measured.append(settling_times(time, current, t_en, final, levels) * 1e6)
+        span = (time[-1] - t_en) * 1e6
+        end = span if end is None else min(end, span)
+    if not measured:
+        raise SimulationError("no turn-on run to fit")
+    measured = np.array(measured)
+    grid = np.arange(0.0, end, GRID_US)
+    names = ["t_on", "tau_on", "sr_on"] + (["tau_range"] if high else [])
+
+    def unpack(x):
+        values = {"tau_range": 1.0}
+        values.update(zip(names, x))
+        return values
+
+    def residual(x):
+        share = turn_on(grid, high=high, t_ready=t_ready, **unpack(x))
+        try:
+            model = settling_times(grid, share, 0.0, 1.0, levels)
+        except SimulationError:
+            return np.full(measured.size, 100.0)
+        return (model - measured).ravel()
+
+    # start from the plain exponential through the 10 % and 1 % levels
+    mean = measured.mean(axis=0)
+    tenth, hundredth = mean[levels.index(0.1)], mean[levels.index(0.01)]
+    tau = max((hundredth - tenth) / math.log(10), 0.05)
+    if high:
+        x0 = [mean[levels.index(0.95)] * 0.8, 0.5, 5.0, tau]
+    else:
+        x0 = [tenth - tau * math.log(10), tau, 5.0]
+    lower = [0.0, 0.01, 0.05, 0.01][:len(names)]
+    upper = [30.0, 20.0, 1e3, 20.0][:len(names)]
+    x0 = np.clip(x0, lower, upper)
+    result = least_squares(residual, x0, bounds=(lower, upper), diff_step=1e-3)
+    if not result.success:
+        raise SimulationError(f"turn-on fit failed: {result.message}")
+    fitted = unpack(result.x)
+    fitted["fit_rms_us"] = float(np.sqrt(np.mean(result.fun**2)))
+    return fitted
+
+
+def softplus(x, width):
+    return width * np.logaddexp(0.0, x / width)
+
+
+def coupling_response(time_us, drive, high=False, tau_on=0.5, tau_range=1.0, n_base=10,
+                      n_range=100):
+    """Share of the settled excitation that a unit coupling adds while drive moves."""
+    grid = np.arange(time_us[0], time_us[-1] + GRID_US, GRID_US)
+    slope = np.gradient(np.interp(grid, time_us, drive), grid)
+    bias = np.zeros_like(grid)
+    cells = np.zeros_like(grid)
+    b = c = 0.0
+    for k in range(1, grid.size):
+        b += GRID_US * (slope[k - 1] - b / tau_on)
+        c += GRID_US * (slope[k - 1] - c / tau_range)
+        bias[k], cells[k] = b, c
+    share = (n_base * bias + (n_range - n_base) * cells) / n_range if high else bias
+    return np.interp(time_us, grid, share)
+
+
+def fit_coupling(runs, exc_slope, v_comp, high=False, tau_on=0.5, tau_range=1.0,
+                 widths=(COMP_WIDTH,)):
+    """Comparator coupling into the bias line and the SENSE pin capacitance, from SENSE
+    ramps after the excitation has settled.
+
+    Each run is (time, current, sense, t_ramp) in seconds. The pin current is the excitation,
+    raised by the coupling and by the output slope, less the charge of the pin capacitance.
+    The coupling follows the channel charge of the comparator's SENSE-side input, which grows
+    exponentially below its trip v_comp and linearly above it. Its width is searched over
+    widths, and the gain (k_comp, 1/V) and c_sense (F) come from least squares at each width.
+    """
+    pieces = []
+    for time, current, sense, t_ramp in runs:
+        before = (time >= t_ramp - 2e-6) & (time < t_ramp)
+        window = time >= t_ramp - 1e-6
+        if not before.any() or window.sum() < 10:
+            raise SimulationError("the run does not cover its SENSE ramp")
+        i_settled = float(np.mean(current[before]))
+        v_settled = float(np.mean(sense[before]))
+        if i_settled <= 0:
+            raise SimulationError("no excitation current before the ramp")
+        v = sense[window]
+        if np.ptp(v) < 0.1:
+            raise SimulationError("SENSE does not ramp")
+        # in pF, so that both columns of the least squares are near unity
+        charge = -np.gradient(v, time[window]) / i_settled * 1e-12
+        target = current[window] / i_settled - 1 - exc_slope * (v - v_settled)
+        pieces.append((time[window] * 1e6, v, charge, target))
+
+    best = None
+    for width in widths:
+        rows, targets = [], []
+        for t_us, v, charge, target in pieces:
+            drive = softplus(v - v_comp, width)
+            drive = drive / max(np.ptp(drive), 1e-30)
+            response = coupling_response(t_us, drive, high, tau_on, tau_range)
+            rows.append(np.column_stack([response, charge]))
+            targets.append(target)
+        matrix, target = np.vstack(rows), np.concatenate(targets)
+        gains, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        rms = float(np.sqrt(np.mean((target - matrix @ gains) ** 2)))
+        if best is None or rms < best["coupling_rms"]:
+            scale = max(np.ptp(softplus(pieces[0][1] - v_comp, width)), 1e-30)
+            best = {"k_comp": float(gains[0]) / scale, "v_comp_width": float(width),
+                    "c_sense": float(gains[1]) * 1e-12, "coupling_rms": rms}
+    return best
+
+
+# BUFFER
+
+def closed_loop_bandwidth(ugf, loop_gain_db):
+    """Bandwidth of the unity-gain buffer from its open loop, taken as one pole.
+
+    With a low loop gain A the closed-loop pole sits at ugf sqrt((A + 1)/(A - 1)), above
+    the crossing.
+    """
+    gain = 10 ** (loop_gain_db / 20)
+    if not (math.isfinite(ugf) and ugf > 0) or gain <= 1:
+        raise SimulationError(f"no unity-gain crossing to take a bandwidth from ({ugf}, {loop_gain_db} dB)")
+    return ugf * math.sqrt((gain + 1) / (gain - 1))
+
+
+# AGREEMENT
+
+def difference_pct(model, transistor):
+    """Absolute difference of the model figure from the transistor figure, in percent."""
+    if not (math.isfinite(model) and math.isfinite(transistor)) or transistor <= 0:
+        raise SimulationError(f"cannot compare {model} with {transistor}")
+    return abs(model - transistor) / transistor * 100
+
+
+def ohms(text):
+    """A SPICE resistance such as 500, 5k or 60k, in Ohm."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)(k|meg)?", text.strip().lower())
+    if not match:
+        raise SimulationError(f"not a resistance: {text}")
+    scale = {None: 1.0, "k": 1e3, "meg": 1e6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def worst(values):
+    """The label and value of the largest figure."""
+    if not values:
+        raise SimulationError("nothing to compare")
+    label = max(values, key=lambda key: values[key])
+    return label, values[label]
