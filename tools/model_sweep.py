@@ -59,9 +59,9 @@ def main():
     rows = []
     for (temperature, high), folder in sorted(runs.items()):
         parameters = json.loads((folder / "parameters.json").read_text())["parameters"]
-        card = out / f"card_{temperature:g}_{high}.spice"
+        card = (out / f"card_{temperature:g}_{high}.spice").resolve()
         model_bench.write_card(card, parameters)
-        header = folder / "header.spice"
+        header = (folder / "header.spice").resolve()
         for resistance in SENSORS[high]:
             sensor = f"{resistance:.0f}"
             row = {"temp_c": temperature, "high_range": high, "rsensor_ohm": float(sensor)}
