@@ -5,7 +5,7 @@ The plan was read before any design work by reviewers who had only the specifica
 
 A later reading of the first landing, against its netlists and its signed-off runs, found DR20 to DR25. They are fixed in the circuits and testbenches as they stand, and the architecture's revisions follow them.
 
-The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on commit 6335ee0, and names the rows that are still open. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit a61e794, and names the rows that are still open. The circuits are those of commit 6335ee0, whose run gave the same figures. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +86,9 @@ The result column gives the state of the covering rows in the whole ``signoff ru
    * - DR12
      - model_wake has only a max, so a signed error of -40 % would meet it.
      - minor
-     - wake_err_pct is the absolute difference in percent.
-     - the model testbench's own test
-     - not built yet (listed as model)
+     - wake_err_pct is the absolute difference in percent of the transistor figure, the larger of the two sensors of each range.
+     - the tests of the model fitting code (a model 15 % above and 15 % below the transistors both read 15 %, and the worst of two differences is picked in either order); model_wake at every corner
+     - met (worst 8.6 % at ss_cold, 10 uA range)
    * - DR13
      - A same-length cascode makes each U cell about 390 fF, and the 100 uA wake reaches about 27 us at sf_cold.
      - blocks wake_100u
@@ -140,7 +140,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
    * - DR21
      - The split pair ran in moderate inversion (gm/ID 11.8 at tt) although the specification names weak inversion, and the README called it weak-inversion. A 24/1 pair (gm/ID 20.8) read -35 mV at fs_hot and 0.05 V.
      - the specification's circuit description is not met
-     - The pair moved to 2.2/4.45 units, as far as the falling slew at fs_hot allows (2.8/3.5 gave 1.70 V/us). Four sizes are recorded in doc/notes/buffer-pair-inversion.md. The documents state the level as measured, and weak_inversion stays on the pending list.
+     - The pair moved to 2.2/4.45 units, as far as the falling slew at fs_hot allows (2.8/3.5 gave 1.70 V/us). Four sizes are recorded in "gs_buf input pair inversion level". The documents state the level as measured, and weak_inversion stays on the pending list.
      - pair_gmid_m1a and pair_gmid_m2b (reported, every corner, 0.05, 0.3 and 0.6 V); buffer_error, phase_margin, slew_fall
      - reported: gm/ID 13.2 to 13.5 at tt, 8.5 to 11.0 at fs_hot, 16.4 to 17.2 cold; weak_inversion pending
    * - DR22
@@ -158,7 +158,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
    * - DR24
      - A 0.1 to 0.6 V step into 5 pF overshot by 150 to 340 mV, and the slew testbench ran at 20 pF only.
      - risks phase_margin and function
-     - Two MIM capacitors from OUT into D2 (88 fF) and C1 (167 fF) turn node A before OUT reaches its target. The A1 ceiling diode was removed. Sixteen variants are recorded in doc/notes/buffer-step-overshoot.md.
+     - Two MIM capacitors from OUT into D2 (88 fF) and C1 (167 fF) turn node A before OUT reaches its target. The A1 ceiling diode was removed. Sixteen variants are recorded in "gs_buf overshoot on large steps at light load".
      - overshoot_rise_5p and overshoot_fall_5p (at most 100 mV), step_settling at 5 and 50 pF, every corner
      - met (worst 68 mV rising at fs_hot, 78 mV falling at sf_cold, at 5 pF; slew_rise 2.35 V/us at ss_cold, slew_fall 2.61 V/us at fs_hot)
    * - DR25

@@ -164,6 +164,11 @@ def compare_wake(work, header, netlist, high, parameters):
         differences[sensor] = model_fit.difference_pct(t_model, t_transistor)
         figures[f"t_wake_{sensor}_us"] = t_transistor
         figures[f"t_model_{sensor}_us"] = t_model
+    # the model through the whole sequence of the function testbench
+    function = simulate(work / "model_function", compose(ROOT / "benches/function.sp", {}, header,
+                                                         card=card), model=True)
+    (figures["model_func_ok"],) = require(function, "func_ok")
+
     worst_sensor, worst_pct = model_fit.worst(differences)
     figures["wake_err_pct"] = worst_pct
     figures["worst_rsensor_ohm"] = model_fit.ohms(worst_sensor)

@@ -23,9 +23,9 @@ gs_bias turns the 1 uA pushed into IBIAS into the bias lines of the channel, buf
 - Five VBN units pull 5 uA from a diode of five U cells, which sets VBP. A U cell is a pfet_01v8_lvt of W=3, L=12 with a cascode of W=30, L=0.35, both gates on the line.
 - One VBN unit feeds the VBT diode, two units of pfet_01v8_lvt W=4, L=1.
 - VTH is the gate-source voltage of an nfet_01v8 diode of W=1, L=10, fed 1 uA near its zero-temperature-coefficient point, plus about 50 mV across a res_high_po of L=54 um. A 0.8 pF MIM capacitor filters it.
-- VTH and the EN_D ramp each have a local U line (a VBN unit into one U diode) instead of using VBP. The reason is in bias-ramp-kickback.md.
+- VTH and the EN_D ramp each have a local U line (a VBN unit into one U diode) instead of using VBP. The reason is in "EN_D ramp cell disturbed the bias lines".
 - The EN_D ramp is a U cell charging a 2.45 pF MIM capacitor, three times the VTH filter, into two inverters. Because the ramp and the VTH filter are charged by the same kind of current from lines that start together, the ratio of the two times does not depend on the corner. The first inverter has a weak NMOS (W=0.42, L=4) so that its trip point stays high at sf_cold, where the margin is smallest.
-- Every pfet_01v8_lvt that is off with VDD across it in power-down is W=0.42, L=4 (see bias-lvt-leakage.md).
+- Every pfet_01v8_lvt that is off with VDD across it in power-down is W=0.42, L=4 (see "lvt leakage of the enable gates").
 
 Wire estimates of 50 fF on VBN and 100 fF on VBP are placed as plain capacitors.
 

@@ -1,6 +1,6 @@
 # gs_buf design
 
-gs_buf is the class-AB NL-NCM unity-gain buffer that drives OUT from SENSE. It is the OTA of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Beloso-Legarra, de la Cruz-Blas and Lopez-Martin, Fig. 2), rebuilt with a PMOS input pair and an NMOS mirror. All devices are in spice/gs_buf.spice, and the sizes and their reasons are in buffer-hand-calculation.md.
+gs_buf is the class-AB NL-NCM unity-gain buffer that drives OUT from SENSE. It is the OTA of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Beloso-Legarra, de la Cruz-Blas and Lopez-Martin, Fig. 2), rebuilt with a PMOS input pair and an NMOS mirror. All devices are in spice/gs_buf.spice, and the sizes and their reasons are in "gs_buf hand calculation".
 
 ## Ports
 
@@ -16,12 +16,12 @@ gs_buf is the class-AB NL-NCM unity-gain buffer that drives OUT from SENSE. It i
 ## Circuit
 
 - The tail is six VBT units (MT) in series with a 2/1 switch (MTS) that EN_N opens in power-down.
-- The split pair M1A, M1B (gate INP) and M2A, M2B (gate INN) is 6:3 units of 2.2/4.45 with the n-well at VDD. It runs in moderate inversion, with gm/ID of 13.4 at tt and 8.5 to 17.2 over the corners (buffer-pair-inversion.md).
+- The split pair M1A, M1B (gate INP) and M2A, M2B (gate INN) is 6:3 units of 2.2/4.45 with the n-well at VDD. It runs in moderate inversion, with gm/ID of 13.4 at tt and 8.5 to 17.2 over the corners ("gs_buf input pair inversion level").
 - Left half: M1A feeds node A1 (gates of M7 and M5). M2B feeds the M9B diode at D1. M9A sinks its copy from A1 through M11A (source C1), and M11B stacks on M7, whose drain is B1. V_DS7 is therefore V(B1). The right half is the same with M2A, M1B, M10, M12 and M8, and nodes A2, D2, C2 and B2.
-- M5 sinks from OUT. M6 drives the M3 diode at node G34 through the cascode MC6, and M4 mirrors it into OUT. The gate of MC6 is CS, so its source E6 follows OUT and M6 works at about the drain voltage of M5 (buffer-error-attempt-2.md).
-- A diode-connected 0.84/4.5 NMOS on A2 sets a ceiling on the A2 swing after a rising step (buffer-limit-cycle.md). A1 has none, because the fall slew at fs_hot needs the whole A1 swing.
-- Two cap_mim_m3_1 capacitors couple OUT into D2 (about 88 fF) and into C1 (about 167 fF), with their bottom plates on OUT. They turn node A back in proportion to the output slew and keep the overshoot of a large step into 5 pF under 70 mV (buffer-step-overshoot.md).
-- Two 0.42/4 sinks take about 36 nA from A1 and A2. They keep node A from floating high when INP wakes near VDD (buffer-open-sensor-current.md).
+- M5 sinks from OUT. M6 drives the M3 diode at node G34 through the cascode MC6, and M4 mirrors it into OUT. The gate of MC6 is CS, so its source E6 follows OUT and M6 works at about the drain voltage of M5 ("gs_buf buffer error, second attempt").
+- A diode-connected 0.84/4.5 NMOS on A2 sets a ceiling on the A2 swing after a rising step ("gs_buf limit cycle after large steps"). A1 has none, because the fall slew at fs_hot needs the whole A1 swing.
+- Two cap_mim_m3_1 capacitors couple OUT into D2 (about 88 fF) and into C1 (about 167 fF), with their bottom plates on OUT. They turn node A back in proportion to the output slew and keep the overshoot of a large step into 5 pF under 70 mV ("gs_buf overshoot on large steps at light load").
+- Two 0.42/4 sinks take about 36 nA from A1 and A2. They keep node A from floating high when INP wakes near VDD ("gs_buf supply current with an open sensor at wake-up").
 - The schematic carries no wire estimates. The drawn layout supplies the wiring capacitance, and node A has a budget of 70 fF for it.
 
 In power-down EN_N turns on NMOS clamps from A1, A2, D1, D2, OUT, CS (the MC6 gate) and the bleed gate to VSS, and EN_I turns on a PMOS clamp from G34 to VDD. With VBT at VDD and MTS off, the tail carries only leakage.
@@ -38,4 +38,4 @@ In power-down EN_N turns on NMOS clamps from A1, A2, D1, D2, OUT, CS (the MC6 ga
 | buferr_sweep | err_high_mv, err_low_mv, err_worst_mv, vin_worst_v over a DC sweep from 0.05 to 0.6 V | none |
 | slew_load | the slew figures, settle_error_mv and ripple_mv | cload |
 
-The slew and slew_load benches fail a run in which OUT has not settled within 20 mV, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end, so a limit cycle gives no figure. The pair bench reads each unit through a replica in the testbench, because the devices of an extracted gs_buf cannot be probed by name, and its replica size must follow the pair unit. Results are in buffer-results.md.
+The slew and slew_load benches fail a run in which OUT has not settled within 20 mV, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end, so a limit cycle gives no figure. The pair bench reads each unit through a replica in the testbench, because the devices of an extracted gs_buf cannot be probed by name, and its replica size must follow the pair unit. Results are in "gs_buf results on the schematic".

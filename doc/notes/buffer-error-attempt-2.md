@@ -42,7 +42,7 @@ The estimate is about 10 % below the mismatch run for the first cut, so the shar
 | N | J with M5/M6 units 5.6/0.7 | pm 5 pF, 0.6 V: 63.2 to 64.5 | limit cycle at tt and fs_hot |
 | O | J with a node-A ceiling and pair units 1.75/5.6 | buferr fs_hot, 30 samples: 12.3 (0.05 V), 22.4 (0.6 V) | one sample in a limit cycle |
 
-The three buferr figures of a row are err_mv at 0.05, 0.3 and 0.6 V. The limit cycle and the node-A ceiling are described in buffer-limit-cycle.md.
+The three buferr figures of a row are err_mv at 0.05, 0.3 and 0.6 V. The limit cycle and the node-A ceiling are described in "gs_buf limit cycle after large steps".
 
 The cascode works as intended. CS sits at INP plus V_SG of the pair, and MC6 at about the M6 current density drops a similar V_GS, so E6 follows OUT. At fs_hot E6 was 0.117 V with OUT at 0.046 V, and 0.464 V with OUT at 0.590 V (buferr deck with the nodes printed, variant H). M6 then sees nearly the drain voltage of M5, and most of the DIBL spread cancels. At sf_cold E6 sits 0.15 to 0.32 V above OUT, where the triode error is small anyway. MC6 also limits the rise current, since its gate is only V_SG above OUT during the rise.
 
@@ -68,7 +68,7 @@ We ran buferr with 30 samples at every corner and input, on the kept design and 
 | sf_cold, 0.3 V | -1.63 | 2.72 | 9.79 | 13.86 |
 | sf_cold, 0.6 V | -3.09 | 2.74 | 11.32 | 16.30 |
 
-The row now passes at four corners and fails at fs_hot at all three inputs. The first cut failed at eleven of the fifteen points, and the kept design is lower at every point. The nominal figures of the buffer rows are in buffer-results.md. The phase margin at 5 pF rose to 72 degrees or more, and the slew fell but keeps at least 3.7 V/us.
+The row now passes at four corners and fails at fs_hot at all three inputs. The first cut failed at eleven of the fifteen points, and the kept design is lower at every point. The nominal figures of the buffer rows are in "gs_buf results on the schematic". The phase margin at 5 pF rose to 72 degrees or more, and the slew fell but keeps at least 3.7 V/us.
 
 We also ran the channel benches that contain the buffer on the kept design and on the first cut, at samples 0.
 

@@ -2,7 +2,7 @@
 
 The third attempt adds a node-A ceiling to the second-attempt buffer and then spends the stability it buys on matching. The changes against the second attempt are:
 
-- Two NMOS diodes, 0.84/8 on A1 and 0.84/3 on A2, bound the node-A swing after a large step (buffer-limit-cycle.md).
+- Two NMOS diodes, 0.84/8 on A1 and 0.84/3 on A2, bound the node-A swing after a large step ("gs_buf limit cycle after large steps").
 - The input pair units are 1.75/5.6 instead of 1.25/4, twice the gate area at the same W/L.
 - M3 and M4 are three 11.2/2.8 units each instead of 8/2.
 - M5 is five 4.4/0.6 units and M6 four 4.83/0.6 units instead of 4/0.5. MC6 has two 4/0.5 units instead of four.
@@ -11,7 +11,7 @@ Figures come from `signoff sim` runs of the project's benches on a scratch copy 
 
 ## Limit cycle
 
-The scratch slew run of the second attempt at tt showed a slowly decaying oscillation with a period of about 260 ns after the 0.1 to 0.6 V step. OUT peaked at 1.018, 0.978 and 0.955 V on the first three cycles. The mechanism and the fix are in buffer-limit-cycle.md. The first ceiling we tried used equal diodes on A1 and A2, and the diode size sets the trade between overshoot and slew.
+The scratch slew run of the second attempt at tt showed a slowly decaying oscillation with a period of about 260 ns after the 0.1 to 0.6 V step. OUT peaked at 1.018, 0.978 and 0.955 V on the first three cycles. The mechanism and the fix are in "gs_buf limit cycle after large steps". The first ceiling we tried used equal diodes on A1 and A2, and the diode size sets the trade between overshoot and slew.
 
 | Ceiling diodes | Pair units | Run | Rise, fall (V/us) | Overshoot (mV) |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The fall slew at fs_hot is the tight edge, because A1 already stops near INP plu
 
 ## Where the sigma is
 
-The share table of buffer-error-attempt-2.md put most of the sigma in the input pair. Runs with the same seed do not bear that out. Each row below is a 30-sample buferr run at fs_hot and 0.6 V, with one change from the row above.
+The share table of "gs_buf buffer error, second attempt" put most of the sigma in the input pair. Runs with the same seed do not bear that out. Each row below is a 30-sample buferr run at fs_hot and 0.6 V, with one change from the row above.
 
 | Variant | Sigma (mV) | abs(mean) + 3 sigma (mV) |
 |---|---|---|
@@ -87,7 +87,7 @@ The buffer_error row passes at all fifteen points, with at least 1.3 mV to spare
 
 As a check of the bench, the second-attempt design with 1.75/5.6 pair units and no ceiling failed the slew bench at tt (OUT not settled before the falling edge) and at fs_hot (no falling crossing found after 16 us).
 
-The limit cycle is gone at the five corners of the slew bench, which now fails a run that has not settled. The costs are a phase margin at 5 pF and 0.6 V of 65.0 to 67.7 deg against 72.1 to 75.2 deg, a slower rise (3.1 to 3.9 V/us) and fall (3.1 V/us at fs_hot), and about 0.35 uA more supply current at tt. The nominal figures are in buffer-results.md.
+The limit cycle is gone at the five corners of the slew bench, which now fails a run that has not settled. The costs are a phase margin at 5 pF and 0.6 V of 65.0 to 67.7 deg against 72.1 to 75.2 deg, a slower rise (3.1 to 3.9 V/us) and fall (3.1 V/us at fs_hot), and about 0.35 uA more supply current at tt. The nominal figures are in "gs_buf results on the schematic".
 
 | Channel run, samples 0 | Second attempt | Third attempt |
 |---|---|---|

@@ -4,23 +4,23 @@ We size the NL-NCM from "Power-Efficient Single-Stage Class-AB OTA Based on Non-
 
 ## Sizes
 
-These are the current sizes. The calculations below were made for the first cut, which had the NL-NCM devices at L = 0.5, 1.25/4 pair units, six 6/0.5 units in M5, four in M6, 8/2 units in M3 and M4, no MC6 and no node-A ceiling (buffer-error-attempt-2.md and buffer-error-attempt-3.md).
+These are the current sizes. The calculations below were made for the first cut, which had the NL-NCM devices at L = 0.5, 1.25/4 pair units, six 6/0.5 units in M5, four in M6, 8/2 units in M3 and M4, no MC6 and no node-A ceiling ("gs_buf buffer error, second attempt" and "gs_buf buffer error, third attempt").
 
 | Device | Units | Unit W/L (um) | Reason |
 |---|---|---|---|
 | MT | 6 | 4/1 pfet_01v8_lvt | copy of the VBT diode unit, about 3.4 uA at tt |
-| MTS | 1 | 2/1 pfet_01v8_lvt | tail switch (buffer-tail-leakage.md) |
-| M1A, M2A | 6 each | 2.2/4.45 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side, moderate inversion (buffer-pair-inversion.md) |
+| MTS | 1 | 2/1 pfet_01v8_lvt | tail switch ("gs_buf power-down leakage through the tail") |
+| M1A, M2A | 6 each | 2.2/4.45 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side, moderate inversion ("gs_buf input pair inversion level") |
 | M1B, M2B | 3 each | 2.2/4.45 pfet_01v8_lvt | |
 | M7, M8, M9A, M9B, M10A, M10B | 2 each | 6/1 nfet_01v8 | K2 = 1 by size |
 | M11A, M11B, M12A, M12B | 8 each | 6/1 nfet_01v8 | x = 4 |
-| M5 | 5 | 4.4/0.6 nfet_01v8 | K1 = 3.1 by W/L (buffer-error-attempt-3.md) |
+| M5 | 5 | 4.4/0.6 nfet_01v8 | K1 = 3.1 by W/L ("gs_buf buffer error, third attempt") |
 | M6 | 4 | 4.83/0.6 nfet_01v8 | K1 = 2.7 by W/L, centres the error at fs_hot |
 | MC6 | 2 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
 | M3, M4 | 3 each | 11.2/2.8 pfet_01v8_lvt | 1:1 |
-| node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing (buffer-limit-cycle.md) |
-| edge damping | 1 each | cap_mim_m3_1, 6.5 by 6.5 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF (buffer-step-overshoot.md) |
-| bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt (buffer-open-sensor-current.md) |
+| node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing ("gs_buf limit cycle after large steps") |
+| edge damping | 1 each | cap_mim_m3_1, 6.5 by 6.5 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
+| bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt ("gs_buf supply current with an open sensor at wake-up") |
 
 ## Inputs
 

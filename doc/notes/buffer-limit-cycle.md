@@ -2,7 +2,7 @@
 
 The 0.4 V overshoot of the first cut on a 0.1 to 0.6 V step is the damped form of a large-signal limit cycle. Several variants of the second design attempt on the buffer oscillated outright. In each of them OUT swung between about 0.06 and 1.2 V with a period near 200 ns and never settled, so buferr at 0.6 V read 10 to 45 mV and the slew bench failed its check that OUT has settled before the falling edge. The small-signal phase margin of the same variants was 58 to 76 degrees at 5 pF, so the pm bench does not see the problem.
 
-A waveform of the slew bench at tt (variant L of buffer-error-attempt-2.md, pair units of 1.5/4.8) shows the mechanism. After the input step, A2 climbs from 0.53 V to 0.9 V, close to the pair's common source, before the output current builds up. M6 then drives OUT at about 13 V/us. Once OUT passes INP, A2 takes about 60 ns to come back down, because only the small D2 current of M1B discharges it, and OUT runs on by about 0.45 V. A1 has meanwhile fallen to 0.08 V, and the same happens in the other direction. The output-stage transconductance grows exponentially with the node-A swing while the node-A recovery current stays at a few uA, so the loop is stable for small signals and unstable for large ones.
+A waveform of the slew bench at tt (variant L of "gs_buf buffer error, second attempt", pair units of 1.5/4.8) shows the mechanism. After the input step, A2 climbs from 0.53 V to 0.9 V, close to the pair's common source, before the output current builds up. M6 then drives OUT at about 13 V/us. Once OUT passes INP, A2 takes about 60 ns to come back down, because only the small D2 current of M1B discharges it, and OUT runs on by about 0.45 V. A1 has meanwhile fallen to 0.08 V, and the same happens in the other direction. The output-stage transconductance grows exponentially with the node-A swing while the node-A recovery current stays at a few uA, so the loop is stable for small signals and unstable for large ones.
 
 The following changes each started the oscillation at one or more corners (slew or buferr, samples 0):
 
@@ -31,9 +31,9 @@ The output current rises steeply with the node-A excursion, while the current th
 
 A diode-connected nfet_01v8 on each node A (0.84/8 on A1, 0.84/3 on A2) now sets the ceiling. At rest they carry about 15 and 28 nA. After a step the diode on the rising node takes up to 1.2 to 1.4 uA, most of the pair current (scratch slew, tt and fs_hot), so the output current and the distance node A must travel back are both bounded. In the scratch slew run at tt A2 peaked at 0.75 V and G34 fell only to 0.81 V, and OUT peaked at 0.69 V. The A1 diode is the weaker one because the fall slew at fs_hot is limited by the A1 headroom.
 
-The A1 diode was later removed and the A2 diode lengthened to 0.84/4.5. Two caps from OUT into D2 and C1 now damp both edges (buffer-step-overshoot.md), and the wider pair of buffer-pair-inversion.md needs the whole A1 swing for the fall slew at fs_hot. With 30 samples at tt and fs_hot every slew run settled, and so did every slew_load run into 5 pF at ff_hot and fs_hot.
+The A1 diode was later removed and the A2 diode lengthened to 0.84/4.5. Two caps from OUT into D2 and C1 now damp both edges ("gs_buf overshoot on large steps at light load"), and the wider pair of "gs_buf input pair inversion level" needs the whole A1 swing for the fall slew at fs_hot. With 30 samples at tt and fs_hot every slew run settled, and so did every slew_load run into 5 pF at ff_hot and fs_hot.
 
-With the diodes, pairs of 1.5/4.8 and 1.75/5.6 units settle after the step at every corner that was run (buffer-error-attempt-3.md). The slew bench now fails a run in which OUT is not within 20 mV of its final level, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end.
+With the diodes, pairs of 1.5/4.8 and 1.75/5.6 units settle after the step at every corner that was run ("gs_buf buffer error, third attempt"). The slew bench now fails a run in which OUT is not within 20 mV of its final level, or still moves by more than 2 mV, in the last 0.9 us before each edge and at the end.
 
 | slew, samples 0 | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|

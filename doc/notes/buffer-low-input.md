@@ -28,7 +28,7 @@ The rows judge err_high_mv and err_low_mv, each at |mean| + 3 sigma of 30 sample
 
 Both rows pass at both corners. At tt every sample has its extremes at 0.05 and 0.6 V, and the sweep gives the same figures as the transient buferr testbench at those inputs. At fs_hot eight of the thirty samples are most negative between 0.085 and 0.1 V, not at 0.6 V. The largest of these is sample 17, with -7.58 mV at 0.09 V against -3.39 mV at 0.05 V and -5.97 mV at 0.6 V. The sweep row is therefore 0.45 mV worse than buffer_error at fs_hot and 0.6 V (-9.23 mV).
 
-On the wider pairs of buffer-pair-inversion.md the same dip appeared in the nominal run and grew quickly, which is the point at which M1A leaves saturation. The 3.5/2.8 pair read -14.9 mV at 0.07 V, while its most positive error was -2.1 mV (buferr_sweep, fs_hot, samples 0), so the three points of buffer_error would have missed its worst point.
+On the wider pairs of "gs_buf input pair inversion level" the same dip appeared in the nominal run and grew quickly, which is the point at which M1A leaves saturation. The 3.5/2.8 pair read -14.9 mV at 0.07 V, while its most positive error was -2.1 mV (buferr_sweep, fs_hot, samples 0), so the three points of buffer_error would have missed its worst point.
 
 ## Loop gain at 0.05 V
 

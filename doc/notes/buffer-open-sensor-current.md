@@ -15,4 +15,4 @@ Both A1 and A2 now have a small NMOS sink. A 0.42/2 pfet_01v8_lvt on VBT feeds a
 
 The sinks cost nothing measurable in normal operation. In the scratch evaluation decks (scratch bias, tt, fs_hot, ff_hot, sf_cold) the output error moved by at most 0.2 mV, the phase margin at 5 pF by about 1 degree, and the slew by about 2 %. The wake-up with an open sensor was not run on the whole channel.
 
-For the second design attempt (buffer-error-attempt-2.md) we reran the case with a scratch copy of the buf_op deck, with INP held at 1.75 V through 1 kOhm and the current averaged from 26 to 30 us. The buffer drew 0.034 uA at tt, 0.057 uA at fs_hot and 0.024 uA at sf_cold, so the sinks still work with MC6 in place.
+For the second design attempt ("gs_buf buffer error, second attempt") we reran the case with a scratch copy of the buf_op deck, with INP held at 1.75 V through 1 kOhm and the current averaged from 26 to 30 us. The buffer drew 0.034 uA at tt, 0.057 uA at fs_hot and 0.024 uA at sf_cold, so the sinks still work with MC6 in place.

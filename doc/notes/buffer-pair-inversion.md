@@ -10,7 +10,7 @@ The same V_SG also sets the fall slew. On the falling edge INP is held at 0.1 V,
 
 ## Trade
 
-We kept the gate area of a unit near 9.8 um2 and raised W/L. The runs below were made on a scratch copy of the project, on variant 15 of buffer-step-overshoot.md (75 fF into D2, 160 fF into C1, a 0.84/4.5 diode on A2 and a 0.84/8 diode on A1).
+We kept the gate area of a unit near 9.8 um2 and raised W/L. The runs below were made on a scratch copy of the project, on variant 15 of "gs_buf overshoot on large steps at light load" (75 fF into D2, 160 fF into C1, a 0.84/4.5 diode on A2 and a 0.84/8 diode on A1).
 
 | Pair unit (W/L um) | gm/ID at tt, 0.3 V | gm/ID and V_SD of M1A at fs_hot, 0.05 V | buferr_sweep fs_hot: most positive, most negative (mV) | pm, 5 pF, 0.6 V, ff_hot (deg) | slew sr_fall_v_us at fs_hot |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ With 30 samples at fs_hot the sweep gives the following (buferr_sweep, |mean| + 
 | 2.5/3.9, no A1 diode, 85 fF into D2 | 4.17 | -10.66 |
 | kept: 2.2/4.45, no A1 diode, 88 fF into D2 | 7.05 | -9.69 |
 
-P2 misses the error row as well as the fall slew. The kept design is the P1 pair on the final damping network, whose mismatch draw differs from the scratch runs, so its figures are those of buffer-results.md.
+P2 misses the error row as well as the fall slew. The kept design is the P1 pair on the final damping network, whose mismatch draw differs from the scratch runs, so its figures are those of "gs_buf results on the schematic".
 
 We then won fall slew back on P1 so that the pair could stay at 2.2/4.45 with margin.
 

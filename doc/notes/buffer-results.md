@@ -1,6 +1,6 @@
 # gs_buf results on the schematic
 
-Every figure below comes from `signoff sim` runs of the buffer testbenches on spice/gs_buf.spice as it stands (2.2/4.45 pair units, edge-damping caps into D2 and C1, a ceiling diode on A2 only), with the project's gs_bias supplying VBT, EN_I and EN_N. The schematic carries no wire estimates. Rows without a sample count are nominal (samples 0). The earlier designs are in buffer-error-attempt-2.md, buffer-error-attempt-3.md and buffer-step-overshoot.md.
+Every figure below comes from `signoff sim` runs of the buffer testbenches on spice/gs_buf.spice as it stands (2.2/4.45 pair units, edge-damping caps into D2 and C1, a ceiling diode on A2 only), with the project's gs_bias supplying VBT, EN_I and EN_N. The schematic carries no wire estimates. Rows without a sample count are nominal (samples 0). The earlier designs are in "gs_buf buffer error, second attempt", "gs_buf buffer error, third attempt" and "gs_buf overshoot on large steps at light load".
 
 ## Per corner
 
@@ -61,7 +61,7 @@ The buffer_error row passes at every corner and input. The smallest margin is 2.
 | fs_hot, err_high_mv | 1.20 | 1.95 | 7.05 |
 | fs_hot, err_low_mv | -3.41 | 2.09 | 9.69 |
 
-The sweep finds the fs_hot minimum of some samples between 0.085 and 0.1 V (buffer-low-input.md).
+The sweep finds the fs_hot minimum of some samples between 0.085 and 0.1 V ("gs_buf error and loop gain at low inputs").
 
 | slew, 30 samples | tt | fs_hot |
 |---|---|---|

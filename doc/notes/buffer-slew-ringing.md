@@ -8,4 +8,4 @@ The slew bench now searches each crossing from its own input edge (td of 10 and 
 
 The margin against this behaviour is small. In scratch decks, pairs of 2/5 and 1.7/5 units (instead of 1.25/4) did not settle after the rising step at fs_hot or ff_hot and sat near 1 V or near VSS until the next edge. With the kept sizes the slew bench finds OUT within 7 mV of 0.6 V before the falling edge at all five corners.
 
-The overshoot is the damped form of a large-signal limit cycle, which several sizings of the second design attempt entered outright (buffer-limit-cycle.md). The third design attempt bounded the node-A swing, and the overshoot fell to 59 to 127 mV on the rising edge and at most 91 mV on the falling edge (slew, samples 0, five corners). Two caps from OUT into D2 and C1 now damp both edges (buffer-step-overshoot.md). Into 20 pF the rising overshoot is 0 to 40 mV and the falling one at most 82 mV (slew, samples 0, five corners). The slew bench now requires OUT to be within 20 mV of its final level and to move by less than 2 mV in the last 0.9 us before each edge and at the end.
+The overshoot is the damped form of a large-signal limit cycle, which several sizings of the second design attempt entered outright ("gs_buf limit cycle after large steps"). The third design attempt bounded the node-A swing, and the overshoot fell to 59 to 127 mV on the rising edge and at most 91 mV on the falling edge (slew, samples 0, five corners). Two caps from OUT into D2 and C1 now damp both edges ("gs_buf overshoot on large steps at light load"). Into 20 pF the rising overshoot is 0 to 40 mV and the falling one at most 82 mV (slew, samples 0, five corners). The slew bench now requires OUT to be within 20 mV of its final level and to move by less than 2 mV in the last 0.9 us before each edge and at the end.

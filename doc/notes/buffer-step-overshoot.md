@@ -15,7 +15,7 @@ A fall overshoot near 100 mV means that OUT touched VSS on the way down from 0.6
 
 ## Mechanism
 
-Scratch slew at fs_hot and 5 pF shows the same sequence as the limit cycle of buffer-limit-cycle.md, in a damped form. After the rising input edge A2 climbs to its ceiling diode (0.74 V) and A1 falls to 0.07 V. OUT only starts to move about 70 ns after the edge, crosses 0.6 V at full speed (about 8 V/us) while A2 is still at its ceiling, and peaks at 0.94 V. Node A then swings between 0.1 and 0.74 V with a period of about 270 ns, and OUT rings at 0.27 and 0.89 V before it settles.
+Scratch slew at fs_hot and 5 pF shows the same sequence as the limit cycle of "gs_buf limit cycle after large steps", in a damped form. After the rising input edge A2 climbs to its ceiling diode (0.74 V) and A1 falls to 0.07 V. OUT only starts to move about 70 ns after the edge, crosses 0.6 V at full speed (about 8 V/us) while A2 is still at its ceiling, and peaks at 0.94 V. Node A then swings between 0.1 and 0.74 V with a period of about 270 ns, and OUT rings at 0.27 and 0.89 V before it settles.
 
 The output current follows node A almost at once, but node A moves only at the rate that a few microamps of pair current give it. Into 20 pF OUT moves four times slower, so the same node-A delay costs a quarter of the overshoot. Any fix that only bounds the output current costs the 20 pF slew in proportion, because the slew rows need 40 uA at the weakest corner.
 
@@ -49,7 +49,7 @@ We then tuned the two caps and the A2 ceiling against the 20 pF slew at its weak
 | 15 | 75, 160 | 0.84/4.5 | 72 (ff_hot), 70 (ff_hot) | 2.71, 2.72 |
 | 16 | 70, 160 | 0.84/4 | 76 (ff_hot), 70 (ff_hot) | 2.63, 2.72 |
 
-A longer A2 diode raises the ceiling, which buys rise slew at 20 pF, and a larger D2 cap buys the overshoot back. Variant 15 was the base for the pair study of buffer-pair-inversion.md, which also removed the A1 ceiling diode to win back the fall slew that the wider pair loses at fs_hot. The kept design has 88 fF into D2, 167 fF into C1 (cap_mim_m3_1, 6.5 by 6.5 and 9 by 9 um) and a 0.84/4.5 diode on A2 only.
+A longer A2 diode raises the ceiling, which buys rise slew at 20 pF, and a larger D2 cap buys the overshoot back. Variant 15 was the base for the pair study of "gs_buf input pair inversion level", which also removed the A1 ceiling diode to win back the fall slew that the wider pair loses at fs_hot. The kept design has 88 fF into D2, 167 fF into C1 (cap_mim_m3_1, 6.5 by 6.5 and 9 by 9 um) and a 0.84/4.5 diode on A2 only.
 
 ## Result
 
@@ -62,7 +62,7 @@ A longer A2 diode raises the ceiling, which buys rise slew at 20 pF, and a large
 | slew sr_rise_v_us, 20 pF | 3.26 | 2.50 | 3.77 | 2.79 | 2.61 |
 | slew sr_fall_v_us, 20 pF | 7.37 | 7.78 | 5.93 | 2.68 | 8.43 |
 
-The overshoot at 5 pF is under 100 mV on both edges at every corner, so the project rows overshoot_rise_5p and overshoot_fall_5p gate it at 100 mV. With 30 samples the largest rise overshoot at 5 pF was 79 mV (fs_hot) and every sample settled (buffer-results.md). The project row step_settling holds the settling checks at 5 and 50 pF at every corner. The 50 pF figures are reported only.
+The overshoot at 5 pF is under 100 mV on both edges at every corner, so the project rows overshoot_rise_5p and overshoot_fall_5p gate it at 100 mV. With 30 samples the largest rise overshoot at 5 pF was 79 mV (fs_hot) and every sample settled ("gs_buf results on the schematic"). The project row step_settling holds the settling checks at 5 and 50 pF at every corner. The 50 pF figures are reported only.
 
 ## Notes
 

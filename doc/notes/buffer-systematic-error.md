@@ -23,6 +23,6 @@ The "after" rows also include the pair grown from 4:2 to 6:3 units (30 to 45 um2
 
 The spread from 0.05 to 0.6 V is left. It comes from the change of the M5 drain voltage with OUT, and only more output resistance would remove it. With mismatch this version failed the row at fs_hot and sf_cold. Sigma is 2.9 to 3.6 mV, against the 2.5 mV budget, because the moderate-inversion pair has a lower gm/ID than the NL-NCM devices, so their mismatch is not divided down at the input. A pair of 60 um2 a side at twice the W/L gave a sigma of 2.3 mV in a scratch run at tt, but at fs_hot it lost the fall slew and did not settle after the rising step, so it was not kept.
 
-The second design attempt replaced this skew. A cascode on M6, gated by CS, holds the M6 drain near OUT. This cuts the spread at fs_hot from 12.8 to 8.3 mV (buferr, samples 0). M5 and M6 are now five and four 4/0.5 units (buffer-error-attempt-2.md).
+The second design attempt replaced this skew. A cascode on M6, gated by CS, holds the M6 drain near OUT. This cuts the spread at fs_hot from 12.8 to 8.3 mV (buferr, samples 0). M5 and M6 are now five and four 4/0.5 units ("gs_buf buffer error, second attempt").
 
-The third attempt (buffer-error-attempt-3.md) meets the row at every corner, with a worst |mean| + 3 sigma of 10.7 mV at fs_hot and 0.6 V.
+The third attempt ("gs_buf buffer error, third attempt") meets the row at every corner, with a worst |mean| + 3 sigma of 10.7 mV at fs_hot and 0.6 V.

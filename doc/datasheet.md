@@ -1,0 +1,184 @@
+# goldcrest-sense: battery-thermistor front end
+
+goldcrest-sense is a duty-cycled resistive-sensor front end for SKY130 (sky130A, 1.8 V devices). When EN rises it excites the sensor with 10 or 100 times a 1 uA reference, buffers the sensor voltage into the 20 pF sampling capacitor of a housekeeping ADC, and flags an open sensor. OUT holds within 0.6 mV of its final value within 10 us in the 10 uA range. Between samples the channel draws under 60 nA.
+
+The buffer is a single-stage class-AB OTA on a non-linear nested current mirror, after "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors". Its core is drawn and every figure below that involves it comes from its extracted layout.
+
+## Block diagram
+
+```
+ IBIAS (1 uA in)
+   |
+ [gs_bias] --VBN--> 1:5 NMOS --> 5U PMOS diode --VBP--+--> [gs_exc] 10U + 90U (RANGE, EN_D) --+-- SENSE pad
+   |  EN buffers, EN_D delay, VTH, VBT                |                                        |   sensor R, 5 pF
+   |  reference switch                                +--> [gs_buf] tail VBT, INP=SENSE, INN=OUT --> OUT (20 pF)
+   +--VBN, VTH, EN_I, EN_D---------------------------------------> [gs_comp] SENSE vs VTH --> OPEN
+```
+
+| Block | Function |
+|---|---|
+| gs_bias | reference switch and NMOS diode (VBN), 1:5 copy into a 5-unit PMOS diode (VBP), buffer tail line (VBT), open-sensor threshold (VTH), EN buffers, the EN_D delay and the power-down clamps |
+| gs_exc | 100 cascoded PMOS unit cells of 1 uA; 10 always on, 90 switched by RANGE and joined to SENSE when EN_D rises |
+| gs_buf | NL-NCM class-AB unity-gain buffer with a split 2:1 PMOS pair, drawn (50.0 by 88.3 um) |
+| gs_comp | five-transistor comparator of SENSE against VTH, with an output gate held by EN_D |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IBIAS | input | 1 uA pushed into the pin by the chip's reference, which must hold it up to 0.9 V (the pin sits at 0.81 to 0.87 V). In power-down the pin is opened and draws nothing |
+| EN | input | 1 enables the channel |
+| RANGE | input | 0 selects 10 uA (5 to 60 kOhm), 1 selects 100 uA (0.5 to 6 kOhm); static while EN is high |
+| SENSE | analog | excitation out and buffer input, at the sensor pad |
+| OUT | analog out | buffered SENSE; held at VSS in power-down |
+| OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 in power-down and until 6 us after EN rises |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| IBIAS reference | | 1 | | uA |
+| Sensor, RANGE = 0 | 5 | | 60 | kOhm |
+| Sensor, RANGE = 1 | 0.5 | | 6 | kOhm |
+| Sensor pad capacitance | | 5 | | pF |
+| Load on OUT (stable) | 5 | 20 | 50 | pF |
+
+## Electrical characteristics
+
+Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit a61e794 (2026-12-25, 28.3 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
+
+| Parameter | Conditions | Limit | Typical | Worst | Worst at | Source |
+|---|---|---|---|---|---|---|
+| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 4.84 us | 5.57 us | fs_hot, 5 kOhm | layout |
+| Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.9 us | 18.6 us | fs_hot, 6 kOhm | layout |
+| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -10.0 mV | -11.1 mV | fs_hot, 0.6 V | layout |
+| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -10.0 to 8.48 mV | -11.6 mV | fs_hot | layout |
+| Excitation against 10 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 2.00 % | -2.47 % | sf_cold, 0.6 V | schematic |
+| Excitation against 100 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.92 % | -2.26 % | sf_cold, 0.6 V | schematic |
+| Excitation compliance, 1 % below its value at 0.3 V, 10 uA range | | reported | 1.33 V | 1.08 V | fs_hot | schematic |
+| Excitation compliance, 100 uA range | | reported | 0.90 V | 0.71 V | ss_cold | schematic |
+| Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 69.0 deg | 67.0 deg | ff_hot, 5 pF, 0.6 V | layout |
+| Buffer loop gain at 10 Hz | 20 pF, input 0.05 V | reported | 18.6 dB | 7.1 dB | fs_hot | layout |
+| Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.04 V/us | 2.35 V/us | ss_cold | layout |
+| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.94 V/us | 2.61 V/us | fs_hot | layout |
+| Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 28 and 74 mV | 68 and 78 mV | fs_hot and sf_cold | layout |
+| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 53.7 and 50.6 dB | 53.4 and 50.6 dB | ff_hot and tt | layout |
+| Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 28.7 uW | (tt only) | | layout |
+| Enabled supply power, sensor open | both wakes | at most 44 uW | 20.0 uW | 22.2 uW | ff_hot | layout |
+| Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.59 nA | 57.2 nA | fs_hot, 1.98 V | layout |
+| Open-sensor threshold | mismatch | 0.8 to 1.0 V | 0.894 to 0.914 V | 0.952 V | fs_hot | schematic |
+| EN to EN_D, after which OPEN is valid | | at most 6 us | 3.97 us | 4.45 us | fs_hot | schematic |
+| EN_D margin after VTH has settled | | at least 0 us | 0.90 us | 0.52 us | sf_cold | schematic |
+| IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
+| Whole sequence: wake, read, open sensor, power-down | 30 kOhm and 3 kOhm | func_ok = 1 | 1 | 1 at every corner | | layout |
+| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 4.8 % and 3.3 % | 8.6 % | ss_cold, 10 uA range | model and layout |
+| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 4.84 us | 5.57 us, missed | fs_hot, 5 kOhm | layout |
+| Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 118 uVrms | 121 uVrms, missed | ff_hot | layout |
+| V_DS7 of the NL-NCM | | reported | 42.5 mV | 33.5 to 52.0 mV | ss_cold to fs_hot | layout |
+
+The two stretch rows are missed. The wake-up in the 10 uA range is held by the settling of VBP and the excitation (about 3 us alone), and the noise by the reference diode's noise copied into the sensor (design note "Output noise above the stretch limit"). The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+
+## Timing
+
+After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.3 to 4.5 us after EN), so the wake-up takes 7.6 to 18.6 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+
+![Wake-up, 10 uA range](plots/wake_10u_60k.png)
+
+![Wake-up, 100 uA range](plots/wake_100u_6k.png)
+
+## Power-down
+
+With EN low every bias line is clamped, the reference input is opened (so the chip's source stops at its own compliance), OUT is held at VSS and OPEN low. The supply current is 0.6 nA typical and at most 57 nA at fs_hot and 1.98 V (pd_current). The next wake-up starts from this clamped state, so there is no separate start-up.
+
+## Limits of use
+
+- RANGE must be static while EN is high. The range cells join SENSE at EN_D, and a range change while enabled is not covered by any testbench.
+- With OUT at 0.05 V the output NMOS of the buffer is in triode. The loop gain then falls to 18.6 dB at tt and 7.1 dB at fs_hot, and the loop's crossing to 0.13 MHz at fs_hot (pm testbench at 0.05 V, run by the model testbench), so a 5 kOhm sensor settles more slowly than a 60 kOhm one at that corner.
+- The 100 uA range holds its current only up to 0.71 V on SENSE at ss_cold and 1.62 V (0.90 V at tt), because the range cells pass a switch. Beyond that the current falls to the 10 always-on cells. A 6 kOhm sensor at 0.6 V has about 0.1 V to spare at ss_cold.
+- As SENSE rises towards the comparator threshold, the comparator's input couples into the bias lines and SENSE overshoots slightly (0.42 mV at 60 kOhm and tt, sense_overshoot_mv of the wake testbench). The wake-up rows include it.
+- OUT carries the buffer's own error, up to 12 mV at |mean| + 3 sigma (buffer_error), so a 5 kOhm or 500 Ohm sensor reads a few percent high (model sweep below).
+
+## Buffer figures of merit
+
+The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (a61e794). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (10.7 uW at tt), without the shared VBT diode.
+
+| OTA | C_L (pF) | P (uW) | FOM_S = GBW C_L / P (MHz pF/uW) | FOM_L = SR C_L / P ((V/us) pF/uW) |
+|---|---|---|---|---|
+| gs_buf, tt (simulated, extracted) | 20 | 10.7 | 0.94 | 9.31 |
+| gs_buf, range over the five corners | 20 | 8.0 to 13.4 | 0.75 to 1.30 | 5.13 to 12.9 |
+| the paper's NL-NCM OTA (measured) | 160 | 2.9 | 7.50 | 4.63 |
+
+FOM_L is above the paper's, because the NL-NCM boosts the output current of a 3.4 uA tail. FOM_S is about eight times lower. The pair runs in moderate inversion, the tail is sized for the wake-up and the buffer error rather than for bandwidth, and V_DS7 sits near 1.6 thermal voltages. The other OTAs of Table V, and the reasons in full, are in the design note "gs_buf figures of merit". The paper's figures are measured on silicon in another process and supply, so the comparison gives a scale, not a ranking.
+
+The supply rejection of the buffer at a 0.3 V input is 53.7 dB at 10 Hz and 50.6 dB at 100 kHz at tt (psrr testbench, same run), and at least 53.4 dB and 50.6 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
+
+## Model
+
+models/goldcrest_sense.va is a continuous-time Verilog-A model of the whole channel for chip-level simulation. models/goldcrest_sense.spice wraps it as the subcircuit goldcrest_sense with the channel's own pins, and models/gs_channel_tt.spice holds typical cards for both ranges. OpenVAF compiles it (`make` writes build/models/goldcrest_sense.osdi), and ngspice loads it with `osdi`:
+
+```
+* .spiceinit:  osdi build/models/goldcrest_sense.osdi
+.include models/gs_channel_tt.spice
+.include models/goldcrest_sense.spice
+xsense VDD VSS IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
+```
+
+The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a transconductor with separate rise and fall slew limits, a bandwidth that depends on the output level, and an offset line, and the comparator a smooth step at VTH, held low until EN_D. Its equations, its parameters and the runs that fit them are in the design note "Channel model". In CI the model testbench fits every parameter at each corner from the block testbenches on the same netlists and compares the model's wake-up with the extracted transistors' (model_wake above).
+
+| Corner | 10 uA range, 5 / 60 kOhm (us) | 100 uA range, 0.5 / 6 kOhm (us) | wake_err_pct (10 uA, 100 uA) |
+|---|---|---|---|
+| tt | transistors 3.97 / 4.84, model 4.11 / 5.07 | transistors 9.46 / 11.94, model 9.51 / 12.33 | 4.8 %, 3.3 % |
+| ss_cold | 3.79 / 4.91, model 3.99 / 5.33 | 8.18 / 10.01, model 8.20 / 10.44 | 8.6 %, 4.3 % |
+| ff_hot | 4.04 / 4.86, model 4.19 / 4.84 | 10.42 / 14.10, model 10.51 / 14.25 | 3.6 %, 1.1 % |
+| fs_hot | 5.57 / 5.36, model 5.88 / 5.59 | 13.34 / 18.57, model 14.12 / 18.65 | 5.4 %, 5.8 % |
+| sf_cold | 3.65 / 4.59, model 3.83 / 4.94 | 7.64 / 9.20, model 7.71 / 9.64 | 7.6 %, 4.8 % |
+
+The table is from the model testbench of the run above (a61e794), with the transistors on the extracted buffer. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
+
+Typical parameters (tt, fitted in that run, models/gs_channel_tt.spice holds the same fit from `make sweep`):
+
+| Parameter | 10 uA range | 100 uA range | Meaning |
+|---|---|---|---|
+| t_on, tau_on | 1.32 us, 0.52 us | 2.35 us, 1.41 us | bias turn-on delay and time constant |
+| t_ready, tau_range | 3.97 us | 3.97 us, 1.18 us | EN_D, and the settling of the range cells |
+| exc_error, exc_slope | 0.20 %, -0.13 %/V | 0.20 %, -0.10 %/V | excitation error at 0 V and its slope |
+| k_comp, c_sense | 8.1 /V, 0.55 pF | 1.3 /V, 2.6 pF | comparator coupling into the bias line, SENSE pin capacitance |
+| gbw, gbw_low | 0.507 MHz, 0.522 MHz | the same | buffer bandwidth with OUT at 0.3 and 0.05 V |
+| sr_rise, sr_fall | 3.04 V/us, 6.94 V/us | the same | slew into 20 pF |
+| v_offset, gain_error | 2.68 mV, -0.81 % | the same | buffer error line |
+| v_threshold | 0.905 V | the same | open-sensor trip |
+
+The compliance knees, the supply currents and the power-down reset time are typical values and are not refitted per corner. The model has no temperature coefficient of its own: a temperature is represented by a card fitted at that temperature.
+
+### Model sweep
+
+`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, commit d7a4445, where model_wake read at most 8.4 %), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py at commit 76d9cde). All 90 points ran, and none failed.
+
+| Temperature | OUT at 5 kOhm / 500 Ohm | Against N I R | OUT at 60 kOhm / 6 kOhm | Against N I R | Slowest wake-up, 10 uA / 100 uA |
+|---|---|---|---|---|---|
+| -40 C | 51.8 mV | +3.5 % | 598.3 mV | -0.29 % | 4.97 / 10.8 us |
+| -10 C | 52.0 mV | +4.0 % | 598.4 mV | -0.26 % | 5.18 / 11.5 us |
+| 27 C | 52.4 mV | +4.8 % | 598.6 mV | -0.23 % | 5.43 / 12.3 us |
+| 55 C | 52.7 mV | +5.5 % | 598.8 mV | -0.19 % | 5.61 / 13.0 us |
+| 85 C | 53.2 mV | +6.3 % | 599.1 mV | -0.15 % | 5.80 / 13.8 us |
+
+Both ranges read alike, because the buffer's offset line dominates. The +2.4 mV at 50 mV and tt is the buffer's own error at low inputs (buffer_error), which the transistor wake-up shows as well (52.38 mV at 5 kOhm, out_final_mv of the wake testbench at tt in the run above, against 52.38 mV from the model). An integrator who needs better than a few percent at the bottom of a range should calibrate the offset. The sweep uses an ideal sensor resistor with no temperature coefficient, so the temperature curves show the channel alone.
+
+## Curves
+
+Every curve below was drawn by tools/plot_datasheet.py from the runs of `make plots`, except the model sweep (`make sweep`, tools/model_sweep.py) and the layout (layout/plot_layout.py). Each plot names the commit that made it.
+
+![Buffer error against input](plots/buffer_error.png)
+
+![Loop gain and phase](plots/loop_gain.png)
+
+![Excitation against SENSE](plots/excitation_compliance.png)
+
+![Output noise density](plots/output_noise.png)
+
+![Model sweep](plots/model_sweep.png)
+
+![gs_buf layout](plots/gs_buf_layout.png)
