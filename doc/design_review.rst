@@ -5,7 +5,7 @@ The plan was read before any design work by reviewers who had only the specifica
 
 A later reading of the first landing, against its netlists and its signed-off runs, found DR20 to DR25. They are fixed in the circuits and testbenches as they stand, and the architecture's revisions follow them.
 
-The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit a61e794, and names the rows that are still open. The circuits are those of commit 6335ee0, whose run gave the same figures. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit 872e243, and names the rows that are still open. The circuits are those of commit 6335ee0, whose run gave the same figures. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1

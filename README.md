@@ -63,7 +63,7 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of signoff/goldcrest.toml and signoff/gs_buf.toml, started by .ci/run on a clean clone of commit a61e794 (2026-12-25, 28.3 minutes for the whole of CI on 8 cores, empty HOME). doc/datasheet.md gives the same figures from the same run. gs_buf ran from its extracted layout (Magic, capacitance only) in both configurations. gs_bias, gs_exc and gs_comp ran from their schematics. signoff prints every row of the channel's configuration as "on the schematic", because three of the four blocks are not drawn, so the source column below names what each testbench contains. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at each corner. The typical column is the worst condition at tt, and the worst column the figure nearest its limit over the five corners.
+Every figure below comes from one whole `signoff run` of signoff/goldcrest.toml and signoff/gs_buf.toml, started by .ci/run on a clean clone of commit 872e243 (2026-12-25, 26.0 minutes for the whole of CI on 8 cores, empty HOME). doc/datasheet.md gives the same figures from the same run. gs_buf ran from its extracted layout (Magic, capacitance only) in both configurations. gs_bias, gs_exc and gs_comp ran from their schematics. signoff prints every row of the channel's configuration as "on the schematic", because three of the four blocks are not drawn, so the source column below names what each testbench contains. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at each corner. The typical column is the worst condition at tt, and the worst column the figure nearest its limit over the five corners.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Source |
 |---|---|---|---|---|---|
@@ -81,6 +81,7 @@ Every figure below comes from one whole `signoff run` of signoff/goldcrest.toml 
 | function_tt | func_ok = 1 | 1 | (tt only) | tt | extracted gs_buf, schematic others |
 | function | func_ok = 1 | 1 | 1 at every corner | | extracted gs_buf, schematic others |
 | model_wake | at most 15 % | 4.8 % (10 uA), 3.3 % (100 uA) | 8.6 % | ss_cold, 10 uA range | model against extracted gs_buf, schematic others |
+| model_function (reported) | none | 1 | 1 at every corner and range | | model |
 | wake_10u_fast (stretch) | at most 3 us | 4.84 us | 5.57 us, missed | fs_hot, 5 kOhm | extracted gs_buf, schematic others |
 | noise (stretch) | at most 100 uVrms | 118 uVrms | 121 uVrms, missed | ff_hot, 60 kOhm | extracted gs_buf, schematic others, from .noise |
 | vds7 (reported) | one to two thermal voltages | 42.5 mV | 33.5 to 52.0 mV | ss_cold to fs_hot | extracted gs_buf |

@@ -48,7 +48,7 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit a61e794 (2026-12-25, 28.3 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
+Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit 872e243 (2026-12-25, 26.0 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
@@ -75,6 +75,7 @@ Every figure in this section comes from one whole `signoff run` of signoff/goldc
 | IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
 | Whole sequence: wake, read, open sensor, power-down | 30 kOhm and 3 kOhm | func_ok = 1 | 1 | 1 at every corner | | layout |
 | Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 4.8 % and 3.3 % | 8.6 % | ss_cold, 10 uA range | model and layout |
+| Model through the function testbench | each corner's fit, both ranges | reported | 1 | 1 at every corner | | model |
 | Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 4.84 us | 5.57 us, missed | fs_hot, 5 kOhm | layout |
 | Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 118 uVrms | 121 uVrms, missed | ff_hot | layout |
 | V_DS7 of the NL-NCM | | reported | 42.5 mV | 33.5 to 52.0 mV | ss_cold to fs_hot | layout |
@@ -103,7 +104,7 @@ With EN low every bias line is clamped, the reference input is opened (so the ch
 
 ## Buffer figures of merit
 
-The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (a61e794). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (10.7 uW at tt), without the shared VBT diode.
+The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (872e243). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (10.7 uW at tt), without the shared VBT diode.
 
 | OTA | C_L (pF) | P (uW) | FOM_S = GBW C_L / P (MHz pF/uW) | FOM_L = SR C_L / P ((V/us) pF/uW) |
 |---|---|---|---|---|
@@ -136,7 +137,7 @@ The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a
 | fs_hot | 5.57 / 5.36, model 5.88 / 5.59 | 13.34 / 18.57, model 14.12 / 18.65 | 5.4 %, 5.8 % |
 | sf_cold | 3.65 / 4.59, model 3.83 / 4.94 | 7.64 / 9.20, model 7.71 / 9.64 | 7.6 %, 4.8 % |
 
-The table is from the model testbench of the run above (a61e794), with the transistors on the extracted buffer. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
+The table is from the model testbench of the run above (872e243), with the transistors on the extracted buffer. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
 
 Typical parameters (tt, fitted in that run, models/gs_channel_tt.spice holds the same fit from `make sweep`):
 

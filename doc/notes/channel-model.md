@@ -49,6 +49,6 @@ The testbench then runs the wake testbench twice at each sensor of the wake-up r
 | Run | Worst wake_err_pct | At |
 |---|---|---|
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C (commit d7a4445) | 8.4 % | -40 C, 10 uA range |
-| CI, five corners, both ranges (commit a61e794) | 8.6 % | ss_cold, 10 uA range |
+| CI, five corners, both ranges (commit 872e243) | 8.6 % | ss_cold, 10 uA range |
 
 The model is slower than the transistors at nearly every point, by 1 to 9 %. Per corner figures and the typical parameters are in the datasheet.
