@@ -69,9 +69,13 @@ def simulate(folder, text, model=False):
     return model_fit.parse_figures(done.stdout)
 
 
+def card_text(parameters, name="gs_channel_card"):
+    values = "\n".join(f"+ {item}={value:.6g}" for item, value in parameters.items())
+    return f".model {name} gs_channel\n{values}\n"
+
+
 def write_card(path, parameters):
-    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    path.write_text(f".model gs_channel_card gs_channel ({values})\n")
+    path.write_text(card_text(parameters))
 
 
 # PARAMETERS FROM BLOCK RUNS

@@ -105,6 +105,11 @@ def step(x, width=STEP_WIDTH):
     return 0.5 * (1 + np.tanh(x / width))
 
 
+def cells_share(bias, cells, high, n_base=10, n_range=100):
+    """Share of the final excitation from the always-on and the range cells."""
+    return (n_base * bias + (n_range - n_base) * cells) / n_range if high else bias
+
+
 def turn_on(time_us, t_on, tau_on, sr_on, high=False, t_ready=0.0, tau_range=1.0,
             n_base=10, n_range=100):
     """Share of the final excitation after EN, from the model's own turn-on equations."""
@@ -119,8 +124,7 @@ def turn_on(time_us, t_on, tau_on, sr_on, high=False, t_ready=0.0, tau_range=1.0
         b += GRID_US * sr_on * math.tanh((on_target[k - 1] - b) / (sr_on * tau_on))
         c += GRID_US * sr_on * math.tanh((range_target[k - 1] - c) / (sr_on * tau_range))
         bias[k], cells[k] = b, c
-    share = (n_base * bias + (n_range - n_base) * cells) / n_range if high else bias
-    return np.interp(time_us, grid, share)
+    return np.interp(time_us, grid, cells_share(bias, cells, high, n_base, n_range))
 
 
 def fit_turn_on(runs, high=False, t_ready=0.0):
@@ -194,8 +198,7 @@ def coupling_response(time_us, drive, high=False, tau_on=0.5, tau_range=1.0, n_b
         b += GRID_US * (slope[k - 1] - b / tau_on)
         c += GRID_US * (slope[k - 1] - c / tau_range)
         bias[k], cells[k] = b, c
-    share = (n_base * bias + (n_range - n_base) * cells) / n_range if high else bias
-    return np.interp(time_us, grid, share)
+    return np.interp(time_us, grid, cells_share(bias, cells, high, n_base, n_range))
 
 
 def fit_coupling(runs, exc_slope, v_comp, high=False, tau_on=0.5, tau_range=1.0,
@@ -229,18 +232,18 @@ def fit_coupling(runs, exc_slope, v_comp, high=False, tau_on=0.5, tau_range=1.0,
 
     best = None
     for width in widths:
+        # one scale for every run, so that a single gain serves them all
+        drives = [softplus(v - v_comp, width) for _, v, _, _ in pieces]
+        scale = max(max(np.ptp(drive) for drive in drives), 1e-30)
         rows, targets = [], []
-        for t_us, v, charge, target in pieces:
-            drive = softplus(v - v_comp, width)
-            drive = drive / max(np.ptp(drive), 1e-30)
-            response = coupling_response(t_us, drive, high, tau_on, tau_range)
+        for (t_us, _, charge, target), drive in zip(pieces, drives):
+            response = coupling_response(t_us, drive / scale, high, tau_on, tau_range)
             rows.append(np.column_stack([response, charge]))
             targets.append(target)
         matrix, target = np.vstack(rows), np.concatenate(targets)
         gains, *_ = np.linalg.lstsq(matrix, target, rcond=None)
         rms = float(np.sqrt(np.mean((target - matrix @ gains) ** 2)))
         if best is None or rms < best["coupling_rms"]:
-            scale = max(np.ptp(softplus(pieces[0][1] - v_comp, width)), 1e-30)
             best = {"k_comp": float(gains[0]) / scale, "v_comp_width": float(width),
                     "c_sense": float(gains[1]) * 1e-12, "coupling_rms": rms}
     return best
