@@ -82,11 +82,12 @@ plots: $(VENV)/ready $(GDS)
 	$(PYTHON) tools/plot_datasheet.py $(PLOTS) doc/plots --commit $$(git describe --always --dirty)
 
 # CORNER CROSSINGS
-CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
+CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc,fs_hot_high
 
 crossings: $(GDS)
-	signoff sim sweeps/crossings.toml bias buf_op slew pm wake pd function --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim sweeps/crossings.toml bias buf_op slew slew_load pm wake pd function --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim sweeps/crossings.toml exc buferr comp --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
+	signoff sim sweeps/crossings.toml slew_load --corner fs_hot_high --at cload=5p --samples 30 --out build/crossings/overshoot
 
 clean:
 	rm -rf build
