@@ -126,15 +126,23 @@ def read_devices(path):
 
 NMOS_ROWS = [
     dict(name="output", core=["xm5", "xm6"], dummies=True,
-         left=["xmbn", "xmba", "xmbb", "xsbl"], right=["xmc6", "xsout", "xscs"],
+         left=["xmbn", "xmba", "xmbb", "xsbl"], right=["xda2", "xmc6", "xsout", "xscs"],
          tracks=["A1", "VSS", "A2", "E6", "G34", "CS", "BL", "EN_N", "OUT"]),
-    dict(name="left", core=["xm9b", "xm9a", "xm7", "xm11a", "xm11b"], dummies=True,
-         left=[], right=["xsa1", "xsd1"],
-         tracks=["A1", "VSS", "D1", "C1", "B1", "EN_N"]),
-    dict(name="right", core=["xm10b", "xm10a", "xm8", "xm12a", "xm12b"], dummies=True,
-         left=["xsd2", "xsa2"], right=["xda2"],
-         tracks=["A2", "VSS", "D2", "C2", "B2", "EN_N"]),
 ]
+
+# NL-NCM halves in two cross-coupled rows. Each row holds half of every unit of both halves,
+# the left half on one side and the right half on the other, and the second row swaps the
+# sides. A left device and its right twin (M7 and M8, M9 and M10, M11 and M12) then share a
+# centroid at the middle of the two rows, so a gradient across the rows adds no offset.
+# Each row ends in one clamp of either half, all four of one size, so that both rows have the
+# same width and are centred on the same x.
+NCM_LEFT = ["xm9b", "xm9a", "xm7", "xm11a", "xm11b"]
+NCM_RIGHT = ["xm10b", "xm10a", "xm8", "xm12a", "xm12b"]
+NCM_ROWS = [
+    dict(name="ncm1", left=["xsd1"], right=["xsd2"]),
+    dict(name="ncm2", left=["xsa2"], right=["xsa1"]),
+]
+NCM_TRACKS = ["A1", "VSS", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "EN_N"]
 
 PAIR_TRACKS = ["A1", "VDD", "A2", "D1", "D2", "CS", "INP", "INN"]
 
@@ -157,13 +165,14 @@ PMOS_ROWS = [
 
 # Vertical met3 risers between the channels, as a fraction of the inner width
 RISERS = {
-    "EN_N": 0.04, "OUT": 0.10, "BL": 0.16, "INP": 0.22, "D1": 0.29, "A1": 0.37, "CS": 0.50,
-    "A2": 0.63, "D2": 0.71, "INN": 0.78, "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
+    "EN_N": 0.04, "OUT": 0.10, "BL": 0.16, "INP": 0.19, "D1": 0.28, "C1": 0.33, "A1": 0.38,
+    "B1": 0.44, "CS": 0.50, "B2": 0.56, "A2": 0.62, "C2": 0.67, "D2": 0.72, "INN": 0.78,
+    "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
 }
 
 # MIM capacitors stand in a row above the pair rows. A top plate drops in met4 onto the riser of
 # its net, or, for a net with no riser, onto its track at this fraction of the inner width.
-MIM_DROPS = {"C1": 0.33}
+MIM_DROPS = {}
 
 NODE_A = {"A1", "A2"}
 
@@ -382,6 +391,27 @@ def row_devices(row, groups, supply):
     return left + ordered + right
 
 
+def ncm_rows(groups):
+    """The two cross-coupled NL-NCM rows, closed by a dummy at each end."""
+    halves = {}
+    for name in NCM_LEFT + NCM_RIGHT:
+        units = groups.pop(name)
+        if len(units) % 2:
+            sys.exit(f"{name}: {len(units)} units cannot be split over the two NL-NCM rows")
+        halves[name] = (units[:len(units) // 2], units[len(units) // 2:])
+    rows = []
+    for index, row in enumerate(NCM_ROWS):
+        near, far = (NCM_LEFT, NCM_RIGHT) if index == 0 else (NCM_RIGHT, NCM_LEFT)
+        left_side = core_order([(name, halves[name][index]) for name in near])
+        right_side = core_order([(name, halves[name][index]) for name in far])[::-1]
+        core = left_side + right_side
+        core = [dummy_like(core[0], "VSS")] + core + [dummy_like(core[-1], "VSS")]
+        ends_left = [unit for name in row["left"] for unit in groups.pop(name)]
+        ends_right = [unit for name in row["right"] for unit in groups.pop(name)]
+        rows.append(ends_left + core + ends_right)
+    return rows
+
+
 def pair_rows(groups):
     units = {key: groups.pop(name) for key, name in PAIR_GROUPS.items()}
     needed = {key: sum(line.count(key) for line in PAIR_PATTERN) for key in PAIR_GROUPS}
@@ -407,6 +437,8 @@ def build():
     # blocks of one row, or of two rows facing one channel
     nmos_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VSS")],
                         tracks=row["tracks"]) for row in NMOS_ROWS]
+    nmos_blocks += [dict(name=row["name"], rows=[devices], tracks=NCM_TRACKS)
+                    for row, devices in zip(NCM_ROWS, ncm_rows(groups))]
     # Pair rows 1 and 2 face one channel where a shift clears their stubs. Short pair units
     # leave no such shift, and then every pair row gets its own channel.
     pairs = pair_rows(groups)
