@@ -14,6 +14,8 @@ TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 NPC = (95, 20)
+POLY_RES = (66, 13)
+RPM = (86, 20)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -66,6 +68,18 @@ STRAP = 600
 WIDE_SPACE = 400           # met3 beside a plate over 3 um wide
 METAL3_SPACE = 300
 
+# res_high_po strips, as the kit's own 0.35 um resistor draws them
+RES_WIDTH = 350
+RES_HEAD = 2080            # poly beyond the body at each end
+RES_SLOT = (190, 2000)     # licon slot in a head
+RES_LI = 2160
+RES_PITCH = 830
+RES_RPM = (460, 200)       # rpm beyond the poly, across and along
+RES_PSDM = (110, 110)
+RES_NPC = (95, 95)
+RES_STRIP_MAX = 12000      # longest body of one strip
+RES_MARGIN = 750           # ring to strips, so that the psdm of both keeps psdm.1
+
 
 def snap(value):
     return int(round(value / GRID)) * GRID
@@ -83,6 +97,15 @@ class Device:
         self.length = length
 
 
+class Resistor:
+    def __init__(self, name, a, b, body, width, length):
+        self.name = name
+        self.group = name.split("_")[0]
+        self.a, self.b, self.body = a, b, body
+        self.width = width
+        self.length = length
+
+
 class Capacitor:
     def __init__(self, name, top, bottom, width, length):
         self.name = name
@@ -92,7 +115,7 @@ class Capacitor:
 
 
 def read_devices(path):
-    devices, capacitors = [], []
+    devices, capacitors, resistors = [], [], []
     inside = False
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -111,12 +134,19 @@ def read_devices(path):
                                         snap(float(params["w"]) * 1000),
                                         snap(float(params["l"]) * 1000)))
             continue
+        if "res_high_po" in tokens[4].lower():
+            params = dict(token.lower().split("=") for token in tokens[5:] if "=" in token)
+            if snap(float(params.get("w", "0.35")) * 1000) != RES_WIDTH or "m" in params:
+                sys.exit(f"{tokens[0]}: only w=0.35 and no m= can be drawn")
+            resistors.append(Resistor(tokens[0].lower(), tokens[1], tokens[2], tokens[3],
+                                      RES_WIDTH, snap(float(params["l"]) * 1000)))
+            continue
         params = dict(token.lower().split("=") for token in tokens[6:] if "=" in token)
         if params.get("nf", "1") != "1" or "m" in params:
             sys.exit(f"{tokens[0]}: only nf=1 and no m= can be drawn")
         devices.append(Device(tokens[0].lower(), tokens[1], tokens[2], tokens[3], tokens[5],
                               snap(float(params["w"]) * 1000), snap(float(params["l"]) * 1000)))
-    return devices, capacitors
+    return devices, capacitors, resistors
 
 
 # FLOORPLAN
@@ -143,6 +173,9 @@ NCM_ROWS = [
     dict(name="ncm2", left=["xsa2"], right=["xsa1"]),
 ]
 NCM_TRACKS = ["A1", "VSS", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "EN_N"]
+
+# resistor rows in the p-substrate, above the NL-NCM rows
+RES_ROWS = []
 
 PAIR_TRACKS = ["A1", "VDD", "A2", "D1", "D2", "CS", "INP", "INN"]
 
@@ -376,6 +409,61 @@ def draw_row(layout, devices, x0, y0, channel, pmos):
     return top
 
 
+def strips(resistor):
+    """Body lengths of the straight strips that draw one resistor in series, an even count so
+    that both ends come out at the top. LVS adds series strips back into one device."""
+    count = 2 * -(-resistor.length // (2 * RES_STRIP_MAX))
+    body = snap(resistor.length / count)
+    return [body] * (count - 1) + [resistor.length - body * (count - 1)]
+
+
+def draw_resistor_row(layout, resistors, x0, y0, channel):
+    """Resistors side by side as vertical strips under one rpm, each a serpentine joined in li1
+    at alternate ends. Returns the top of the heads."""
+    layout.stubs.setdefault(channel, [])
+    bodies = [(resistor, body) for resistor in resistors for body in strips(resistor)]
+    height = max(body for _, body in bodies) + 2 * RES_HEAD
+    half = RES_WIDTH // 2
+    centres = [x0 + half + index * RES_PITCH for index in range(len(bodies))]
+    top = y0 + height
+    slot_x, slot_y = RES_SLOT
+    for (resistor, body), cx in zip(bodies, centres):
+        layout.box(POLY, cx - half, y0, cx + half, top)
+        layout.box(POLY_RES, cx - half, y0 + RES_HEAD, cx + half, y0 + RES_HEAD + body)
+        layout.box(POLY, cx - half, y0 + RES_HEAD + body, cx + half, top)
+        for head_y in (y0 + 80, top - 80 - slot_y):
+            layout.box(LICON, cx - slot_x // 2, head_y, cx + slot_x // 2, head_y + slot_y)
+        layout.box(LI, cx - half, y0, cx + half, y0 + RES_LI)
+        layout.box(LI, cx - half, top - RES_LI, cx + half, top)
+
+    # serpentine joints and the two ends of every resistor
+    index = 0
+    for resistor in resistors:
+        count = len(strips(resistor))
+        first, last = centres[index], centres[index + count - 1]
+        for joint in range(count - 1):
+            left, right = centres[index + joint], centres[index + joint + 1]
+            y = y0 if joint % 2 == 0 else top - RES_LI
+            layout.box(LI, left - half, y, right + half, y + RES_LI)
+        for cx, net in ((first, resistor.a), (last, resistor.b)):
+            layout.cut(MCON, cx, top - CUT // 2, CUT)
+            layout.stub(channel, cx, net, top - CUT - 60)
+        index += count
+
+    left, right = centres[0] - half, centres[-1] + half
+    across, along = RES_RPM
+    layout.box(RPM, left - across, y0 - along, right + across, top + along)
+    across, along = RES_PSDM
+    layout.box(PSDM, left - across, y0 - along, right + across, top + along)
+    across, along = RES_NPC
+    layout.box(NPC, left - across, y0 - along, right + across, top + along)
+    return top
+
+
+def resistor_row_width(resistors):
+    return (sum(len(strips(resistor)) for resistor in resistors) - 1) * RES_PITCH + RES_WIDTH
+
+
 def dummy_like(device, net):
     return Device("dummy", net, net, net, "pfet" if device.pmos else "nfet",
                   device.width, device.length)
@@ -429,9 +517,9 @@ def pair_rows(groups):
 
 
 def build():
-    devices, capacitors = read_devices(NETLIST)
+    devices, capacitors, resistors = read_devices(NETLIST)
     groups = {}
-    for device in devices:
+    for device in devices + resistors:
         groups.setdefault(device.group, []).append(device)
 
     # blocks of one row, or of two rows facing one channel
@@ -439,6 +527,9 @@ def build():
                         tracks=row["tracks"]) for row in NMOS_ROWS]
     nmos_blocks += [dict(name=row["name"], rows=[devices], tracks=NCM_TRACKS)
                     for row, devices in zip(NCM_ROWS, ncm_rows(groups))]
+    nmos_blocks += [dict(name=row["name"], rows=[[unit for name in row["groups"]
+                                                  for unit in groups.pop(name)]],
+                         tracks=row["tracks"], resistors=True) for row in RES_ROWS]
     # Pair rows 1 and 2 face one channel where a shift clears their stubs. Short pair units
     # leave no such shift, and then every pair row gets its own channel.
     pairs = pair_rows(groups)
@@ -456,7 +547,10 @@ def build():
     for block in nmos_blocks + pmos_blocks:
         rows = block["rows"]
         block.setdefault("shift", 0)
-        block["width"] = max(place(rows[0])[1], block["shift"] + place(rows[-1])[1])
+        if block.get("resistors"):
+            block["width"] = resistor_row_width(rows[0])
+        else:
+            block["width"] = max(place(rows[0])[1], block["shift"] + place(rows[-1])[1])
 
     layout = Layout()
     inner_x0 = BAR + ROW_MARGIN
@@ -474,7 +568,10 @@ def build():
         for block in blocks:
             name, rows, tracks = block["name"], block["rows"], block["tracks"]
             block_x0 = snap(inner_x0 + (inner_width - block["width"]) / 2)
-            top = draw_row(layout, rows[0], block_x0, y + ROW_MARGIN, name, region == "VDD")
+            if block.get("resistors"):
+                top = draw_resistor_row(layout, rows[0], block_x0, y + RES_MARGIN, name)
+            else:
+                top = draw_row(layout, rows[0], block_x0, y + ROW_MARGIN, name, region == "VDD")
             layout.channels.append(name)
             layout.tracks[name] = {}
             track_y = top + CHANNEL_GAP + TRACK // 2
