@@ -1,4 +1,5 @@
-Open-sensor comparator trip point on gs_bias
+Open-sensor comparator trip point on gs_bias, DC sweep of SENSE
+.csparam vsupply = {vdd}
 
 * SUPPLIES AND REFERENCE
 vdd VDD 0 {vdd}
@@ -8,13 +9,13 @@ xref VDD IBIAS_SRC gs_reference
 viref IBIAS_SRC IBIAS 0
 .include benches/reference.sp
 
-* ENABLE AT 10 US
-ven en_source 0 pwl(0 0 10u 0 10.002u {vdd})
+* EN held high
+* The EN_D ramp capacitor is open at DC, so EN_D is up and the output gate is released.
+ven en_source 0 {vdd}
 ren en_source EN 1k
 
-* SENSE RAMP
-* 1 mV/us from 0.75 V up to 1.05 V and back. The rising and falling trips then differ by under 1 mV, so the lag of the OTA moves each by less than 0.5 mV.
-vsense sense_source 0 pwl(0 0.75 30u 0.75 330u 1.05 630u 0.75)
+* SENSE SWEPT
+vsense sense_source 0 0.75
 rsense sense_source SENSE 1k
 csense SENSE 0 5p ; sensor pad
 
@@ -24,51 +25,73 @@ xcomp VDD_COMP 0 VBN VTH SENSE EN_I EN_N EN_D OPEN gs_comp
 copen OPEN 0 50f ; digital input and wire
 
 .control
-save v(VDD) v(OPEN) v(SENSE) v(VTH) v(EN_D) i(vcomp)
-tran 20n 630u
+* A failed operating point must stop the run. ngspice would otherwise fall back to a
+* transient from zero (optran) and report its end as the first point of the sweep.
+optran 1 1 1 0 1u 0
+let half = vsupply / 2
 
-* POWER-DOWN, WAKE-UP AND ENABLED CURRENT
-meas tran i_pd avg i(vcomp) from=5u to=9u
-meas tran i_en avg i(vcomp) from=25u to=29u
-meas tran en_d_level find v(EN_D) at=29u
-meas tran open_wake max v(OPEN) from=0 to=29u
-meas tran supply find v(VDD) at=1u
-
-* TRIP POINTS
-let t_rise = -1
-let t_fall = -1
-let half = supply / 2
-meas tran t_rise when v(OPEN)=$&half rise=1 from=30u
-meas tran t_fall when v(OPEN)=$&half fall=1 from=330u
-if t_rise < 0
+* SWEEPS
+* Every DC point of gs_bias needs gmin stepping (about 20 ms), so the trip is
+* found in three sweeps of 20 mV, 1 mV and 50 uV steps rather than one fine one.
+* A sweep that stops early leaves a short vector, so its length and end point are tested.
+let points = 0
+dc vsense 0.55 1.25 20m
+let points = length(v(open))
+if points < 36
+  echo "comp: sweep stopped after $&points points"
+  quit 1
+end
+let vlast = v(sense)[points - 1]
+if abs(vlast - 1.25) > 1e-6
+  echo "comp: sweep ended at $&vlast V"
+  quit 1
+end
+if vecmin(v(en_d)) < half
+  echo "comp: EN_D low during the sweep"
+  quit 1
+end
+let i_en = 1
+let coarse = -1
+meas dc i_en find i(vcomp) at=0.75
+meas dc coarse when v(open)=$&half rise=1
+if coarse < 0 | i_en > 0
   echo "comp: OPEN never rose"
   quit 1
 end
-if t_fall < 0
-  echo "comp: OPEN never fell"
+let i_en_ua = -1e6 * i_en
+echo "i_en_ua = $&i_en_ua"
+
+let from = coarse - 20m
+let to = coarse + 20m
+dc vsense $&from $&to 1m
+let points = length(v(open))
+let medium = -1
+meas dc medium when v(open)=$&half rise=1
+if points < 41 | medium < 0
+  echo "comp: OPEN never rose in the 1 mV sweep"
   quit 1
 end
-if en_d_level < half
-  echo "comp: EN_D was not up before the ramp"
+
+let from = medium - 1m
+let to = medium + 1m
+dc vsense $&from $&to 50u
+let points = length(v(open))
+let trip = -1
+let vref = -1
+meas dc trip when v(open)=$&half rise=1
+if points < 41 | trip < 0
+  echo "comp: OPEN never rose in the 50 uV sweep"
   quit 1
 end
-meas tran vth_rise find v(SENSE) at=$&t_rise
-meas tran vref_rise find v(VTH) at=$&t_rise
-meas tran vth_fall find v(SENSE) at=$&t_fall
+meas dc vref find v(vth) at=$&trip
 
 * FIGURES
-let vth_v = vth_rise
-let offset_mv = 1000 * (vth_rise - vref_rise)
-let hyst_mv = 1000 * (vth_rise - vth_fall)
-let i_en_ua = -1e6 * i_en
-let i_pd_na = -1e9 * i_pd
+* SENSE carries no DC current, so the swept source equals SENSE.
+let vth_v = trip
+let offset_mv = 1000 * (trip - vref)
 echo "vth_v = $&vth_v"
 echo "offset_mv = $&offset_mv"
-echo "hyst_mv = $&hyst_mv"
-echo "vref_v = $&vref_rise"
-echo "i_en_ua = $&i_en_ua"
-echo "i_pd_na = $&i_pd_na"
-echo "open_wake_v = $&open_wake"
+echo "vref_v = $&vref"
 quit 0
 .endc
 

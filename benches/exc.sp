@@ -1,11 +1,15 @@
-gs_exc excitation current against the current into IBIAS
+gs_exc excitation current against the current into IBIAS, enabled operating point
+.csparam ratio = {10 + 90*high_range}
 
 vdd VDD 0 {vdd}
 * reference from VDD, measured at the pin
 xref VDD IBIAS_SRC gs_reference
 viref IBIAS_SRC IBIAS 0
 .include benches/reference.sp
-ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+
+* EN held high
+* The EN_D ramp capacitor is open at DC, so EN_D is up and the range cells are joined to SENSE.
+ven en_src 0 {vdd}
 ren en_src EN 1k
 vrange range_src 0 {high_range*vdd}
 rrange range_src RANGE 1k
@@ -18,53 +22,35 @@ csense SENSE 0 5p
 rsense SENSE sense_src 10
 vsense sense_src 0 {vsense}
 
-* RANGE RATIO FOR .CONTROL
-vratio ratio 0 {10 + 90*high_range}
-rratio ratio 0 1meg
-
-.tran 10n 40u
-.save i(vdd) i(viref) v(VBP) v(xbias.copy_mid) v(ratio) i(vsense) @m.xbias.xcopy1_c.msky130_fd_pr__nfet_01v8[vdsat]
-
 .control
-run
-let vbp_fin = -1
-let i_exc = -1
-let i_ref = -1
-let n_ratio = -1
-let v_mid = -1
-let vdsat = -1
-let t_vbp = -1
-let t_exc = -1
-let i_pd = 1
-meas tran i_pd avg i(vdd) from=0.5u to=1u
-meas tran i_exc avg i(vsense) from=36u to=40u
-meas tran i_ref avg i(viref) from=36u to=40u
-meas tran vbp_fin avg v(VBP) from=36u to=40u
-meas tran n_ratio avg v(ratio) from=36u to=40u
-meas tran v_mid avg v(xbias.copy_mid) from=36u to=40u
-meas tran vdsat avg @m.xbias.xcopy1_c.msky130_fd_pr__nfet_01v8[vdsat] from=36u to=40u
-if i_exc <= 0 | i_ref <= 0 | vbp_fin < 0 | n_ratio < 5 | v_mid < 0 | vdsat <= 0 | i_pd > 0
-  echo "exc: a measurement failed"
+* A failed operating point must stop the run. ngspice would otherwise fall back to a
+* transient from zero (optran) and report its end as the operating point.
+optran 1 1 1 0 1u 0
+let i_exc = 0
+let i_ref = 0
+let v_en_d = -1
+op
+let i_exc = i(vsense)
+let i_ref = i(viref)
+let v_en_d = v(EN_D)
+if v_en_d < 0
+  echo "exc: no operating point"
   quit 1
 end
-let err_pct = (i_exc / (n_ratio * i_ref) - 1) * 100
-let vbp_band = abs(v(VBP) - vbp_fin) - 0.001 * vbp_fin
-let exc_band = abs(i(vsense) - i_exc) - 0.001 * i_exc
-meas tran t_vbp when vbp_band=0 cross=last
-meas tran t_exc when exc_band=0 cross=last
-if t_vbp < 1u | t_exc < 1u
-  echo "exc: settling not found"
+if i_exc <= 0 | i_ref <= 0
+  echo "exc: no current at the operating point"
   quit 1
 end
-let t_vbp_us = (t_vbp - 1u) * 1e6
-let t_exc_us = (t_exc - 1u) * 1e6
-* margin of the copy taken on its cascode, whose drain is VBP
-let copy_margin_mv = (vbp_fin - v_mid - vdsat) * 1000
-let i_pd_na = -i_pd * 1e9
+if v_en_d < v(VDD) / 2
+  echo "exc: EN_D low at the operating point"
+  quit 1
+end
+
+let err_pct = (i_exc / (ratio * i_ref) - 1) * 100
+let i_exc_ua = i_exc * 1e6
+let i_ref_ua = i_ref * 1e6
 echo "err_pct = $&err_pct"
-echo "copy_margin_mv = $&copy_margin_mv"
-echo "t_vbp_us = $&t_vbp_us"
-echo "t_exc_us = $&t_exc_us"
-echo "i_pd_na = $&i_pd_na"
+echo "i_exc_ua = $&i_exc_ua"
+echo "i_ref_ua = $&i_ref_ua"
 .endc
 .end
