@@ -9,7 +9,9 @@ viref IBIAS_SRC IBIAS 0
 .include benches/reference.sp
 
 * EN with a 5 ns edge through 1 kOhm
-ven ENSRC 0 pwl(0 0 2u 0 2.005u {vdd})
+* The dc value is EN for the enabled operating point alone. The transient starts
+* from the pwl value at 0, which is low.
+ven ENSRC 0 dc {vdd} pwl(0 0 2u 0 2.005u {vdd})
 ren ENSRC EN 1k
 vrange RANGESRC 0 {high_range*vdd}
 rrange RANGESRC RANGE 1k
@@ -25,6 +27,31 @@ xdut VDD 0 IBIAS EN RANGE SENSE_PIN OUT OPEN goldcrest_sense
 .include spice/goldcrest_sense.spice
 
 .control
+* ENABLED OPERATING POINT
+* The EN_D ramp capacitor is open at DC, so EN_D is up and the range switch closed.
+* A failed operating point must stop the run, because ngspice would otherwise
+* take the end of a transient from zero (optran) as the operating point.
+* The channel model's wake-up timer integrates while EN is high, so it has no
+* enabled operating point: the model testbench sets no_enabled_op in its init file.
+let op_check = 1 - $?no_enabled_op
+if op_check eq 0
+  echo "note: no enabled operating point; the final values are not checked against one"
+end
+if op_check eq 1
+  optran 1 1 1 0 1u 0
+  let out_op = 1e30
+  let sense_op = 1e30
+  op
+  let out_op = v(out)
+  let sense_op = v(sense)
+  if out_op gt 1e29 | sense_op gt 1e29
+    echo "error: no enabled operating point"
+    quit 1
+  end
+  set out_op_text = "$&out_op"
+  set sense_op_text = "$&sense_op"
+end
+
 save v(en) v(sense) v(out) i(vexc)
 tran 2n $&tstop 0 10n
 
@@ -56,6 +83,10 @@ if exc_final le 0
   echo "error: no excitation current at the end of the run"
   quit 1
 end
+if v(en)[0] gt (vsupply/2)
+  echo "error: EN started high"
+  quit 1
+end
 
 * OUT must be flat over the last 5 us, or the run is too short to name a final value
 let outerr = abs(v(out) - out_final)
@@ -72,11 +103,29 @@ end
 * signoff reads both as a broken bench rather than a failed row.
 let out_sense_mv = (out_final - sense_final)*1e3
 echo "out_sense_mv = $&out_sense_mv"
+
+* FINAL VALUES AGAINST THE ENABLED OPERATING POINT
+* An error that decays over 100 us or more hardly drifts in the last 5 us, but it
+* still stands between the end of the run and the operating point.
+let op_ok = 1
+if op_check eq 1
+  let out_op = $out_op_text
+  let sense_op = $sense_op_text
+  let out_op_mv = (out_final - out_op)*1e3
+  let sense_op_mv = (sense_final - sense_op)*1e3
+  echo "out_op_mv = $&out_op_mv"
+  echo "sense_op_mv = $&sense_op_mv"
+  if abs(out_op_mv) gt 0.1 | abs(sense_op_mv) gt 0.1
+    echo "wake failed: the run ends $&out_op_mv mV (OUT) and $&sense_op_mv mV (SENSE) from the operating point"
+    let op_ok = 0
+  end
+end
+
 let before = (time lt t_en) and (time ge (t_en - 0.1u))
 let out_start = mean(v(out)*before)/mean(before)
 let outside = outerr gt 0.6m
 let t_last = vecmax(time*outside)
-let wake_ok = 1
+let wake_ok = op_ok
 if abs(out_sense_mv) gt 12
   echo "wake failed: OUT settles $&out_sense_mv mV away from SENSE"
   let wake_ok = 0

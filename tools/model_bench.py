@@ -54,6 +54,8 @@ def simulate(folder, text, model=False):
         if not OSDI.is_file():
             raise SimulationError(f"{OSDI} is missing: run make")
         init.append(f"osdi {OSDI}")
+        # the model's wake-up timer has no DC solution with EN high (benches/wake.sp)
+        init.append("set no_enabled_op")
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
