@@ -19,6 +19,11 @@ xbuf VDD 0 VBT EN_I EN_N INP OUT OUT gs_buf
 cload OUT 0 20p
 
 .control
+* A failed operating point must stop the run, not fall back to a transient from zero
+* (optran). Plain Newton fails at every DC point of gs_bias, so it is skipped (first
+* argument 0) and each point goes straight to gmin stepping, which halves the time.
+optran 0 1 1 0 1u 0
+let points = 0
 dc vin 0.05 0.6 5m
 
 * SWEEP CHECK

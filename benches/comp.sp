@@ -27,12 +27,14 @@ copen OPEN 0 50f ; digital input and wire
 .control
 * A failed operating point must stop the run. ngspice would otherwise fall back to a
 * transient from zero (optran) and report its end as the first point of the sweep.
-optran 1 1 1 0 1u 0
+* Plain Newton fails at every DC point of gs_bias, so it is skipped (first argument 0)
+* and each point goes straight to gmin stepping, which halves the time.
+optran 0 1 1 0 1u 0
 let half = vsupply / 2
 
 * SWEEPS
-* Every DC point of gs_bias needs gmin stepping (about 20 ms), so the trip is
-* found in three sweeps of 20 mV, 1 mV and 50 uV steps rather than one fine one.
+* Every DC point costs about 10 ms of gmin stepping, so the trip is found in
+* three sweeps of 20 mV, 1 mV and 50 uV steps rather than one fine one.
 * A sweep that stops early leaves a short vector, so its length and end point are tested.
 let points = 0
 dc vsense 0.55 1.25 20m
