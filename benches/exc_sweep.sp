@@ -22,7 +22,12 @@ rsense SENSE sense_src 10
 vsense sense_src 0 0
 
 .control
+* A failed operating point must stop the run, not fall back to a transient from zero
+* (optran). Plain Newton fails at every DC point of gs_bias, so it is skipped (first
+* argument 0) and each point goes straight to gmin stepping, which halves the time.
+optran 0 1 1 0 1u 0
 save v(sense) v(sense_src) i(vsense) v(en_d)
+let points = 0
 dc vsense 0 1.6 5m
 
 * SWEEP CHECK
