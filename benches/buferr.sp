@@ -21,8 +21,9 @@ cload OUT 0 20p
 save v(out) v(in)
 * OUT settles within 0.1 uV of its 30 us value by 12 us at every corner and input,
 * fs_hot at 0.05 V being the slowest. The run still starts from power-down, so a
-* limit cycle set off by the wake-up shows as ripple in the window.
-tran 10n 16u
+* limit cycle set off by the wake-up shows as ripple in the window. Steps are capped
+* at 50 ns, about 40 a period at the loop's 0.5 MHz crossing.
+tran 10n 16u 0 50n
 
 * Preset each result, because a failed meas keeps an older value.
 let vout = 1e30
