@@ -1,0 +1,45 @@
+# CI time
+
+CI runs `make test`: pytest, the gs_buf GDS, `signoff run` on signoff/goldcrest.toml and signoff/gs_buf.toml, and signoff/pending. At 67a20ad it took 23.6 to 26 minutes on 8 cores, about 10,000 CPU seconds, nearly all of it in ngspice. The target is under 12 minutes on 8 cores, and under CI's 120-minute limit on 2 cores once gs_exc, gs_bias and gs_comp are drawn.
+
+## Where the time goes
+
+Each testbench was run once at tt with `signoff sim ... --samples 0`, and each ngspice run was timed (user CPU seconds). The count of runs is what `signoff run` makes: every row's corners, `at` combinations and samples, with rows on one testbench sharing runs, and each fault rerunning its row at every corner. Where a testbench has several `at` points, the time is their mean. The model runs were timed once at 67a20ad (10 uA) and once after the changes (both ranges), and the other entries of the model column are estimates from those.
+
+The machine was shared while these runs were made, and repeated runs of an unchanged testbench read up to 80 % apart. Unchanged testbenches therefore carry their 67a20ad time in both columns. Other corners run up to about 60 % slower than tt (buffer error before the change: 2.7 s at tt, 4.3 s at ff_hot and fs_hot, 3.6 s on average over the five corners), so the totals understate the time of every corner by up to a third.
+
+| Testbench | Runs | s per run, 67a20ad | s per run, now | CPU s, 67a20ad | CPU s, now |
+|---|---|---|---|---|---|
+| exc | 600 | 6.16 | 0.62 | 3696 | 372 |
+| exc_wake (new) | 20 | | 6.16 | | 123 |
+| comp | 150 | 9.23 | 2.23 | 1384 | 334 |
+| comp_wake (new) | 5 | | 9.23 | | 46 |
+| buferr | 450 | 2.76 | 1.14 | 1242 | 513 |
+| buferr_sweep | 60 | 15.81 | 12.10 | 949 | 726 |
+| exc_sweep | 10 | 34.8 | 17.7 | 348 | 177 |
+| wake | 20 | 10.32 | 10.6 | 206 | 212 |
+| wake, fault buffer_enable_swapped | 10 | 8.73 | 9.0 | 87 | 90 |
+| model, 10 uA | 5 | 44.5 | 42 | 222 | 210 |
+| model, 100 uA | 5 | 65 | 62 | 325 | 310 |
+| function | 5 | 82.84 | same | 414 | 414 |
+| pd | 20 | 7.52 | same | 150 | 150 |
+| slew_load | 10 | 10.32 | same | 103 | 103 |
+| slew and its fault vbt_diode_doubled | 10 | 8.54 | same | 85 | 85 |
+| fom | 5 | 14.12 | same | 71 | 71 |
+| pm, both configurations | 60 | 0.48 | same | 29 | 29 |
+| buf_op, noise, bias, pair, power, psrr | 36 | | same | 64 | 64 |
+| Total | | | | 9376 | 4030 |
+
+The simulations made about 9,400 of the 10,000 CPU seconds of the earlier CI, so the rest (pytest, the GDS, extraction, DRC, LVS and the gs_buf fault) took about 600. With the same 88 % use of 8 cores as before, CI should now take about 4,600 CPU seconds, or 11 minutes on 8 cores and about 40 minutes on 2. This is an estimate from the table and not a CI run.
+
+## What changed
+
+- exc and comp take their mismatch rows from the enabled operating point and a DC sweep, and their transients moved to exc_wake and comp_wake, run once at each corner (excitation and comparator note).
+- buferr ends at 16 us instead of 30 us and caps its steps at 50 ns. It still starts from power-down in every sample, because only a transient caught an earlier sample's limit cycle. The mean of OUT over 9 to 12 us was within 1.2 uV of its mean over 26 to 30 us at every corner and input, fs_hot at 0.05 V being the slowest, and over 11 to 14 us within 0.1 uV. err_mv read the same to the last printed digit at every corner and input and in four samples each at fs_hot and ss_cold with the input at 0.6 V, with either step cap. The window now also gives ripple_mv, and a run whose OUT moves by more than 1 mV over 12 to 16 us prints no err_mv, so buffer_error fails for want of a figure. A scratch copy with a 1 mV, 200 kHz sine on the input read ripple_mv = 1.72 and printed no err_mv.
+- buferr_sweep, exc_sweep and comp skip plain Newton before gmin stepping, because plain Newton fails at every DC point of a testbench that holds gs_bias. This halves their iterations and leaves every figure unchanged at tt (buferr_sweep also at fs_hot).
+
+No row, corner, sample count or limit was changed. The stretch rows keep every corner, and fom and exc_sweep at fewer corners would save about 130 CPU seconds.
+
+## Later blocks
+
+The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
