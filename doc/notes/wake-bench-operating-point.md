@@ -28,7 +28,7 @@ A failed operating point must not pass as one. ngspice falls back to a transient
 | fs_hot | 100 uA | 500 | -0.00004 | 0.00002 | 13.34 |
 | fs_hot | 100 uA | 6k | 0.00027 | 0.00014 | 18.568 |
 
-Every other figure of these runs equals the run of the testbench before the change (tt, both ranges, 67a20ad).
+At ss_cold, ff_hot and sf_cold (same command, commit fcf5c2e) both differences stayed under 0.0005 mV in both ranges. Every other figure of the tt and fs_hot runs equals the run of the testbench before the change (tt, both ranges, 67a20ad).
 
 ## Slow error, shown on a scratch copy
 
