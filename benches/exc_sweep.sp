@@ -57,8 +57,9 @@ if i_ref_point > 1e29 | i_ref_point <= 0
   quit 1
 end
 let shortfall = i(vsense) - 0.99 * i_ref_point
-let v_compliance_v = 1e30
-meas dc v_compliance_v find v(sense) when shortfall=0 fall=1 from=0.3
+let v_found = 1e30
+meas dc v_found find v(sense) when shortfall=0 fall=1 from=0.3
+let v_compliance_v = v_found
 if v_compliance_v > 1e29
   echo "exc_sweep: current never falls 1 % below its value at 0.3 V"
   quit 1

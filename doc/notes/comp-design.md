@@ -44,6 +44,8 @@ The comp bench wakes gs_bias and gs_comp on the bench reference with EN at 10 us
 | i_pd_na | gs_comp supply current with EN low |
 | open_wake_v | highest V(OPEN) from power-down to the start of the ramp |
 
+The mismatch row now takes vth_v from a DC sweep of SENSE in the comp testbench ("Excitation and comparator rows from the operating point"). The ramp described here runs once per corner as the comp_wake testbench, which prints every figure of this table.
+
 hyst_mv is under 0.9 mV at every corner. The pair has no designed hysteresis, so this bounds the lag that the ramp adds to each trip at about half of it. A ramp at 10 mV/us moved the trip by about 2 mV in a scratch run at tt on a stand-in bias.
 
 ## Results

@@ -33,6 +33,8 @@ The exc bench drives gs_bias and gs_exc from the bench model of the chip's refer
 | t_exc_us | EN to the excitation current within 0.1 % of its final value |
 | i_pd_na | VDD current of gs_bias and gs_exc with EN low (0.5 to 1 us) |
 
+Since the mismatch rows moved to an operating point ("Excitation and comparator rows from the operating point"), err_pct comes from the exc testbench, and copy_margin_mv, t_vbp_us, t_exc_us and i_pd_na from the exc_wake testbench, which is the transient described here.
+
 A run takes about 6 s.
 
 ## Results at samples 0
