@@ -1,8 +1,24 @@
 .subckt gs_bias VDD VSS IBIAS EN EN_I EN_N EN_D VBN VBP VBT VTH
 
+* ENABLE INPUT AND RESTART STRETCH
+* A fast pull-up and a slow pull-down on en_s, so any EN-low pulse that sets the
+* Schmitt trigger holds EN_N high for at least the fall from its upper to its lower
+* threshold, long enough for the ramp and timer clamps to empty their capacitors.
+xen_p1 en_s EN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on in power-down
+xen_n1 en_s EN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; slow release
+xcen en_s VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* SCHMITT TRIGGER
+xst_p1 st_p en_s VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
+xst_p2 en_y en_s st_p VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst_n2 en_y en_s st_n VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst_n1 st_n en_s VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst_pf st_p en_y VSS VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; hysteresis
+xst_nf st_n en_y VDD VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; hysteresis
+
 * ENABLE BUFFER
-xen_n1 EN_N EN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives clamp gates only
-xen_p1 EN_N EN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on in power-down
+xen_n3 EN_N en_y VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xen_p3 EN_N en_y VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives every clamp gate
 xen_n2 EN_I EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds EN_I low in power-down
 xen_p2 EN_I EN_N VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down, narrow and long for lvt leakage
 
@@ -20,6 +36,24 @@ xrvbn ref_in VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1 ; diode tie
 * passes 1 uA in weak inversion. W=10 dropped 0.5 V there, W=100 drops 5 mV.
 xref_sw IBIAS EN_I ref_in VSS sky130_fd_pr__nfet_01v8 l=0.5 w=100 ad=29 as=29 pd=200.58 ps=200.58
 cw_vbn VBN VSS 50f ; wire estimate
+
+* FAST START
+* Until the start timer runs out, a resistor from VDD adds its current to the
+* reference diode and carries VBN through most of its swing. The kick fades as VBN
+* nears VDD less an NMOS threshold, and stops once the copies pull VBP down towards
+* VBN, so it does not overshoot where the timer runs long. The last switch is an
+* NMOS whose gate falls to VSS below a source on VBN, so the open path leaks
+* nothing into the line.
+xkick_r VDD kick_a VSS sky130_fd_pr__res_high_po w=0.35 l=320 ; about 300 kOhm
+xkick_en kick_a EN_I kick_b VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_p kick_b VBP kick_c VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_t kick_c start VBN VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START TIMER
+xtim_p timer EN_N VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
+xctim timer VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xtim_n start timer VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtim_pi start timer VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * 1:5 COPY INTO VBP
 xcopy1_m copy_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,6 +128,7 @@ xcl_vbt VBT EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 
 xcl_vtl vtl EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl_rpl rpl EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl_vth VTH EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl_ramp ramp EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_timer timer EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl_ramp ramp EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties the ramp well inside the shortest EN_N pulse
 
 .ends gs_bias
