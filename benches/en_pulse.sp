@@ -1,6 +1,6 @@
 goldcrest-sense EN-low pulse on a settled channel
 .csparam vsupply = {vdd}
-.csparam tpulse = 14u
+.csparam tpulse = 14u ; tp below
 .csparam tstop = 30u
 
 vdd VDD 0 {vdd}
@@ -10,14 +10,15 @@ viref IBIAS_SRC IBIAS 0
 .include benches/reference.sp
 
 * EN PULSE
-* EN rises at 2 us. The low pulse is {pulse} wide at VDD/2, with 5 ns edges over the
-* full swing, centred on the fall crossing at tpulse. Below 5 ns the pulse becomes a
-* V that no longer reaches VSS, which the width sweep of the datasheet uses.
+* EN rises at 2 us. The low pulse starts with its fall through VDD/2 at tp and is
+* {pulse} wide at VDD/2, with 5 ns edges over the full swing. Below 5 ns it becomes
+* a V that no longer reaches VSS, which the width sweep for the datasheet uses.
 .param tp = 14u
+.param width = {pulse}
 .param tfall = {tp - 2.5n}
-.param tlow = {tfall + min(5n, 2.5n + pulse/2)}
-.param vlow = {vdd*max(0, 0.5 - pulse/10n)}
-.param trise = {tfall + max(pulse, 2.5n + pulse/2) + 1p}
+.param tlow = {tfall + min(5n, 2.5n + width/2)}
+.param vlow = {vdd*max(0, 0.5 - width/10n)}
+.param trise = {tfall + max(width, 2.5n + width/2) + 1p}
 .param thigh = {trise + tlow - tfall}
 ven ENSRC 0 pwl(0 0 2u 0 2.005u {vdd} {tfall} {vdd} {tlow} {vlow} {trise} {vlow} {thigh} {vdd})
 ren ENSRC EN 1k
@@ -85,14 +86,14 @@ let both = outside and en_d_high
 let step = time[1] - time[0]
 let open_valid_unsettled_us = mean(both)*length(both)*step*1e6
 let en_d_low = (v(xdut.en_d) lt half) and after
-let restarted = vecmax(en_d_low)
+let en_d_dropped = vecmax(en_d_low)
 let t_out_last = vecmax(time*outside)
 let out_settle_us = (t_out_last - tpulse)*1e6*(t_out_last gt 0)
 let t_en_d_last = vecmax(time*en_d_low)
-let en_d_low_us = (t_en_d_last - tpulse)*1e6*restarted
-echo "restarted = $&restarted"
+let en_d_back_us = (t_en_d_last - tpulse)*1e6*en_d_dropped
+echo "en_d_dropped = $&en_d_dropped"
 echo "out_settle_us = $&out_settle_us"
-echo "en_d_low_us = $&en_d_low_us"
+echo "en_d_back_us = $&en_d_back_us"
 echo "end_error_mv = $&end_error_mv"
 if decided eq 1
   echo "open_valid_unsettled_us = $&open_valid_unsettled_us"

@@ -40,14 +40,11 @@ cw_vbn VBN VSS 50f ; wire estimate
 * FAST START
 * Until the start timer runs out, a resistor from VDD adds its current to the
 * reference diode and carries VBN through most of its swing. The kick fades as VBN
-* nears VDD less an NMOS threshold, and stops once the copies pull VBP down towards
-* VBN, so it does not overshoot where the timer runs long. The last switch is an
-* NMOS whose gate falls to VSS below a source on VBN, so the open path leaks
-* nothing into the line.
+* nears VDD less an NMOS threshold. The last switch is an NMOS whose gate falls to
+* VSS below a source on VBN, so the open path leaks nothing into the line.
 xkick_r VDD kick_a VSS sky130_fd_pr__res_high_po w=0.35 l=320 ; about 300 kOhm
 xkick_en kick_a EN_I kick_b VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkick_p kick_b VBP kick_c VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkick_t kick_c start VBN VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_t kick_b start VBN VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START TIMER
 xtim_p timer EN_N VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
@@ -109,15 +106,18 @@ xvth_d vgs vgs VSS VSS sky130_fd_pr__nfet_01v8 l=10 w=1 ad=0.29 as=0.29 pd=2.58 
 xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF filter
 
 * EN_D DELAY
-* The ramp is charged by the same U current as the VTH filter into three times
+* The ramp is charged by the same U current as the VTH filter into five times
 * its capacitance, so EN_D trips after VTH has settled whatever the current.
 xdel_m udl rpl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdel_c ramp rpl udl VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcdel ramp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; three times the VTH filter
+xcdel ramp VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; five times the VTH filter
 xdel_n1 rampb ramp VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, to hold the trip point up at sf_cold
 xdel_p1 rampb ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on in power-down
 xdel_n2 EN_D rampb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds EN_D low in power-down
 xdel_p2 EN_D rampb VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
+* en_s pulls EN_D low ahead of the Schmitt trigger, so OPEN is invalid before EN_N
+* reaches the buffer's clamps and OUT starts to move.
+xdel_rst EN_D en_s VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN CLAMPS
 * Long channels keep the off clamps from leaking into the bias lines.
