@@ -6,13 +6,13 @@ In the first release an EN-low pulse of a few ns collapsed VBN, VTH and SENSE th
 
 - EN drives a node en_s through a fast pull-up (pfet_01v8_lvt W=1, L=1) and a slow pull-down (nfet_01v8 W=0.42, L=8) onto an 8 by 8 um MIM capacitor. en_s rises within a few ns of EN falling and takes tens of ns to fall again.
 - A six-transistor Schmitt trigger turns en_s into en_y, and EN_N and EN_I are buffered from en_y. Every clamp of the channel, the EN_D ramp clamp and the start-timer clamp are driven from EN_N or EN_I. No clamp sees en_s directly.
-- Once the Schmitt trigger has switched, EN_N stays high until en_s has fallen from the upper to the lower threshold, however short the pulse that set it. The ramp clamp (W=4, L=0.5) and the timer clamp (W=2, L=0.5) empty their capacitors well inside that time, so a pulse that reaches any clamp also restarts EN_D. A pulse that does not switch the Schmitt trigger leaves EN_N at VSS, so there is no runt at the clamps.
-- en_s also drives an NMOS (W=1, L=0.5) on EN_D. It passes its threshold before en_s reaches the Schmitt trigger's upper threshold, so EN_D falls before EN_N reaches the buffer's clamps and OUT starts to move. A pulse too short to switch the Schmitt trigger can pull EN_D low for 10 to 20 ns; the ramp is still charged, so EN_D returns and OUT never leaves its band.
+- Once the Schmitt trigger has switched, EN_N stays high until en_s has fallen from the upper to the lower threshold, however short the pulse that set it. The ramp clamp (W=4, L=0.5) and the timer clamp (W=2, L=0.5) empty their capacitors well inside that time, so a pulse that reaches any clamp also restarts EN_D. A pulse that does not switch the Schmitt trigger leaves EN_N at VSS, so there is no runt at the clamps. In the en_pulse testbench with 5 ns pulses (commit 1808489) en_s peaked at 0.86 V at tt and EN_N did not move, while at ff_hot en_s reached 1.42 V, EN_N stayed high for 31 ns and the ramp and timer were emptied to VSS.
+- en_s also drives an NMOS (W=1, L=0.5) on EN_D. It passes its threshold before en_s reaches the Schmitt trigger's upper threshold, so EN_D falls before EN_N reaches the buffer's clamps and OUT starts to move. A pulse too short to switch the Schmitt trigger can pull EN_D low for 8 to 22 ns; the ramp is still charged, so EN_D returns and OUT never leaves its band.
 - After a restart EN_D should stay low until OUT has settled again, but the ramp is still three times the VTH filter (35 by 35 um), and EN_D returns 0.4 to 0.8 us before OUT has settled at 60 kOhm. A later EN_D conflicts with the range select of gs_exc (see below).
 
 ## Testbench
 
-benches/en_pulse.sp wakes the channel (spice/goldcrest_sense.spice) in the 10 uA range at 60 kOhm, with the reference from VDD, EN through 1 kOhm with 5 ns edges, 5 pF on SENSE and 20 pF on OUT. At 14 us, long after OUT has settled, EN goes low for {pulse}, measured at VDD/2. The row en_pulse_restart holds open_valid_unsettled_us, the time after the pulse during which EN_D is high while OUT is more than 0.6 mV from its level before the pulse, at zero. The testbench prints no figure, so the row fails, when OUT moves by more than 0.2 mV in the 2 us before the pulse or in the last 5 us of the run, when OUT ends more than 0.2 mV from its level before the pulse, or when EN_D is not high before the pulse or at the end.
+benches/en_pulse.sp wakes the channel (spice/goldcrest_sense.spice) in the 10 uA range at 60 kOhm, with the reference from VDD, EN through 1 kOhm with 5 ns edges, 5 pF on SENSE and 20 pF on OUT. At 14 us, long after OUT has settled, EN goes low for the row's pulse width (5 or 50 ns), measured at VDD/2. The row en_pulse_restart holds open_valid_unsettled_us, the time after the pulse during which EN_D is high while OUT is more than 0.6 mV from its level before the pulse, at zero. The testbench prints no figure, so the row fails, when OUT moves by more than 0.2 mV in the 2 us before the pulse or in the last 5 us of the run, when OUT ends more than 0.2 mV from its level before the pulse, or when EN_D is not high before the pulse or at the end.
 
 en_pulse testbench, samples 0, commit 1808489. The row is missed, with 0.76 us at ff_hot and 5 ns.
 
