@@ -14,6 +14,8 @@ In the first release an EN-low pulse of a few ns collapsed VBN, VTH and SENSE th
 
 benches/en_pulse.sp wakes the channel (spice/goldcrest_sense.spice) in the 10 uA range at 60 kOhm, with the reference from VDD, EN through 1 kOhm with 5 ns edges, 5 pF on SENSE and 20 pF on OUT. At 14 us, long after OUT has settled, EN goes low for the row's pulse width (5 or 50 ns), measured at VDD/2. The row en_pulse_restart holds open_valid_unsettled_us, the time after the pulse during which EN_D is high while OUT is more than 0.6 mV from its level before the pulse, at zero. The testbench prints no figure, so the row fails, when OUT moves by more than 0.2 mV in the 2 us before the pulse or in the last 5 us of the run, when OUT ends more than 0.2 mV from its level before the pulse, or when EN_D is not high before the pulse or at the end.
 
+We ran both undecided cases once at tt, 50 ns: with an analysis copy of gs_bias whose EN_D was held at VSS, and with the run cut at 16 us, before OUT had settled again. Neither printed a figure.
+
 en_pulse testbench, samples 0, commit 1808489. The row is missed, with 0.76 us at ff_hot and 5 ns.
 
 | Corner | Pulse | EN_D dropped | OUT back within 0.6 mV (us after the pulse) | EN_D high again (us after the pulse) | open_valid_unsettled_us |
