@@ -106,11 +106,11 @@ xvth_d vgs vgs VSS VSS sky130_fd_pr__nfet_01v8 l=10 w=1 ad=0.29 as=0.29 pd=2.58 
 xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF filter
 
 * EN_D DELAY
-* The ramp is charged by the same U current as the VTH filter into three times
+* The ramp is charged by the same U current as the VTH filter into five times
 * its capacitance, so EN_D trips after VTH has settled whatever the current.
 xdel_m udl rpl VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdel_c ramp rpl udl VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcdel ramp VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; three times the VTH filter
+xcdel ramp VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; five times the VTH filter
 xdel_n1 rampb ramp VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, to hold the trip point up at sf_cold
 xdel_p1 rampb ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on in power-down
 xdel_n2 EN_D rampb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds EN_D low in power-down

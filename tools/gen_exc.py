@@ -33,6 +33,15 @@ xout_nb out_mid EN_D VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 p
 xout_n out_sel outb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_p out_sel outb VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
 
+* CLAMP RELEASE
+* The clamp is released from out_sel itself, after the switch, and not from outb.
+* Released from outb, it let go a few ns before the weak out_sel PMOS turned the
+* switch on, and the range cells charged range_out to 0.47 V at ss_cold and then
+* dumped it into SENSE. The weak NMOS puts the trip point well above the switch
+* threshold, so both conduct for a short time and range_out never floats.
+xrel_n dump_en out_sel VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, trips late
+xrel_p dump_en out_sel VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on in power-down
+
 * GATE BUS SWITCH
 * The off PMOS devices leak into VBP and steal diode current in the 10 uA
 * range, so both are kept at L=2.
@@ -48,11 +57,11 @@ cw_gate_bus gate_bus VSS 200f ; wire estimate
 xsteer range_out out_sel SENSE VSS sky130_fd_pr__nfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 20 mV at 90 uA, 31 mV at ss_cold
 
 * RANGE OUTPUT CLAMP
-* On while enabled with the output switch open. It is off in power-down, where
-* it would carry the idle cells' leakage. Wide, because the range cells already
+* On while enabled until the output switch conducts. It is off in power-down,
+* where it would carry the idle cells' leakage. Wide, because the range cells already
 * conduct before EN_D, and range_out must still be near VSS when the switch closes.
 xdump_a range_out EN_I dump_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdump_b dump_mid outb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdump_b dump_mid dump_en VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cw_range_out range_out VSS 100f ; wire estimate
 """
 
