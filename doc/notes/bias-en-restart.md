@@ -8,7 +8,7 @@ In the first release an EN-low pulse of a few ns collapsed VBN, VTH and SENSE th
 - A six-transistor Schmitt trigger turns en_s into en_y, and EN_N and EN_I are buffered from en_y. Every clamp of the channel, the EN_D ramp clamp and the start-timer clamp are driven from EN_N or EN_I. No clamp sees en_s directly.
 - Once the Schmitt trigger has switched, EN_N stays high until en_s has fallen from the upper to the lower threshold, however short the pulse that set it. The ramp clamp (W=4, L=0.5) and the timer clamp (W=2, L=0.5) empty their capacitors well inside that time, so a pulse that reaches any clamp also restarts EN_D. A pulse that does not switch the Schmitt trigger leaves EN_N at VSS, so there is no runt at the clamps. In the en_pulse testbench with 5 ns pulses (commit 1808489) en_s peaked at 0.86 V at tt and EN_N did not move, while at ff_hot en_s reached 1.42 V, EN_N stayed high for 31 ns and the ramp and timer were emptied to VSS.
 - en_s also drives an NMOS (W=1, L=0.5) on EN_D. It passes its threshold before en_s reaches the Schmitt trigger's upper threshold, so EN_D falls before EN_N reaches the buffer's clamps and OUT starts to move. A pulse too short to switch the Schmitt trigger can pull EN_D low for 8 to 22 ns; the ramp is still charged, so EN_D returns and OUT never leaves its band.
-- After a restart EN_D should stay low until OUT has settled again, but the ramp is still three times the VTH filter (35 by 35 um), and EN_D returns 0.4 to 0.8 us before OUT has settled at 60 kOhm. A later EN_D conflicts with the range select of gs_exc (see below).
+- After a restart EN_D must stay low until OUT has settled again. The ramp capacitor is five times the VTH filter (45 by 45 um), and EN_D returns 0.38 to 1.19 us after OUT has settled at 60 kOhm. This length needs the make-before-break range select of gs_exc (see below).
 
 ## Testbench
 
@@ -16,30 +16,42 @@ benches/en_pulse.sp wakes the channel (spice/goldcrest_sense.spice) in the 10 uA
 
 We ran both undecided cases once at tt, 50 ns: with an analysis copy of gs_bias whose EN_D was held at VSS, and with the run cut at 16 us, before OUT had settled again. Neither printed a figure.
 
-en_pulse testbench, samples 0, commit 1808489. The row is missed, with 0.76 us at ff_hot and 5 ns.
+en_pulse testbench, samples 0, commit 06e7c22 (five-times ramp, make-before-break range select). The row is met at every corner for 5 and 50 ns. EN_D returns 0.38 us after OUT at the closest, sf_cold with 50 ns.
 
 | Corner | Pulse | EN_D dropped | OUT back within 0.6 mV (us after the pulse) | EN_D high again (us after the pulse) | open_valid_unsettled_us |
 |---|---|---|---|---|---|
 | tt | 5 ns | 10 ns only | never left | 0.01 | 0 |
-| tt | 50 ns | yes | 3.75 | 3.31 | 0.43 |
+| tt | 50 ns | yes | 3.74 | 4.88 | 0 |
 | ss_cold | 5 ns | no | never left | | 0 |
-| ss_cold | 50 ns | yes | 3.99 | 3.38 | 0.61 |
-| ff_hot | 5 ns | yes | 4.05 | 3.29 | 0.76 |
-| ff_hot | 50 ns | yes | 4.09 | 3.41 | 0.68 |
+| ss_cold | 50 ns | yes | 3.99 | 4.85 | 0 |
+| ff_hot | 5 ns | yes | 4.05 | 4.90 | 0 |
+| ff_hot | 50 ns | yes | 4.09 | 5.02 | 0 |
 | fs_hot | 5 ns | no | never left | | 0 |
-| fs_hot | 50 ns | yes | 4.56 | 3.95 | 0.61 |
+| fs_hot | 50 ns | yes | 4.56 | 5.75 | 0 |
 | sf_cold | 5 ns | no | never left | | 0 |
-| sf_cold | 50 ns | yes | 3.18 | 2.47 | 0.70 |
+| sf_cold | 50 ns | yes | 3.17 | 3.55 | 0 |
 
-The first-release gs_bias, put into the same deck in place of the new one, gave 4.05 us at tt for a 5 ns pulse (OUT out of its band for 4.05 us with EN_D high throughout) and 1.01 us for 50 ns. Every restart now takes EN_D down with it, so what remains is the EN_D delay, which is set for VTH and is shorter than the settling of OUT at 60 kOhm.
+With the three-times ramp (commit 1808489) the row was missed at every restart, with 0.43 to 0.76 us (0.76 us at ff_hot, 5 ns). OUT settled at the same times within 0.01 us, and EN_D returned at 3.29 to 3.95 us (2.47 us at sf_cold).
+
+The first-release gs_bias, put into the same deck in place of the new one, gave 4.05 us at tt for a 5 ns pulse (OUT out of its band for 4.05 us with EN_D high throughout) and 1.01 us for 50 ns. Every restart now takes EN_D down with it, so what remained was the EN_D delay, which was set for VTH and was shorter than the settling of OUT at 60 kOhm.
 
 ## EN_D delay and the range select
 
-With the ramp at five times the VTH filter (45 by 45 um, commit d82785c) EN_D came 0.4 to 1.2 us after OUT at every corner, and en_pulse_restart read 0 at all five corners for 5 and 50 ns. The same commit took wake_overshoot_100u to 41.4 mV at ss_cold, 500 Ohm (19.9 mV at sf_cold, 19.2 mV at fs_hot, 14.6 mV at tt, 4.9 mV at ff_hot, against 5 mV), so it was returned to three times.
+The ramp was first taken to five times the VTH filter in commit d82785c. en_pulse_restart then read 0 at all five corners for 5 and 50 ns, but wake_overshoot_100u rose to 41.4 mV at ss_cold, 500 Ohm (19.9 mV at sf_cold, 19.2 mV at fs_hot, 14.6 mV at tt, 4.9 mV at ff_hot, against 5 mV), so the ramp went back to three times. The overshoot came from the break-before-make range select of gs_exc, which was hidden while EN_D rose early and VBP was still far from its level. The range select is now make-before-break and the ramp is five times again. The gs_exc side is described in "Range select of gs_exc".
 
-The overshoot comes from the range select of gs_exc. When EN_D rises, outb turns the range output clamp off a few ns before the weak PMOS of the out_sel inverter turns the steering switch on. For those ns the 90 range cells charge range_out (about 0.9 pF of cascode drains and wire by our estimate) to 0.47 V at ss_cold, and the charge goes into SENSE when the switch closes. With EN_D at three times, VBP is still far from its level in the 100 uA range when EN_D rises, the range cells carry much less than 90 uA, and SENSE is still below its final value, which hid the gap. We checked the cause in an analysis copy of the ss_cold, 500 Ohm wake deck with the five-times ramp, in which the clamp's second NMOS was driven from the inverse of out_sel instead of outb (make before break). SENSE then showed no overshoot (below 0.001 mV) and the excitation peaked at 99.8 uA. With the range select changed that way, the ramp can go to five times and en_pulse_restart is met.
+Changing the ramp within gs_bias alone could not meet both rows. At four times (40 by 40 um, tried between commits 3da0889 and d82785c and not kept) the bias testbench put EN_D at 3.97 us at ss_cold and 2.90 us at sf_cold, against 4.04 and 3.42 us for OUT at 60 kOhm.
 
-Changing the ramp within gs_bias cannot meet both rows. At four times (40 by 40 um, tried between commits 3da0889 and d82785c and not kept) the bias testbench put EN_D at 3.97 us at ss_cold and 2.90 us at sf_cold, against 4.04 and 3.42 us for OUT at 60 kOhm.
+The longer ramp moves EN_D closer to the OPEN-valid time of the pin table. Bias testbench, samples 0:
+
+| Corner | t_en_d_us, 3x (1808489) | t_en_d_us, 5x (06e7c22) | en_d_margin_us, 3x | en_d_margin_us, 5x |
+|---|---|---|---|---|
+| tt | 3.14 | 4.71 | 1.09 | 2.65 |
+| ss_cold | 3.29 | 4.76 | 0.83 | 2.30 |
+| ff_hot | 3.19 | 4.80 | 1.16 | 2.77 |
+| fs_hot | 3.76 | 5.56 | 1.03 | 2.82 |
+| sf_cold | 2.39 | 3.47 | 0.64 | 1.72 |
+
+open_valid_time (at most 6 us) keeps 0.44 us at fs_hot, and en_pulse_restart keeps 0.38 us at sf_cold, so the five-times ramp sits near the middle of the window that both rows leave.
 
 ## Shortest EN-low time that restarts the wake
 
@@ -64,4 +76,4 @@ For the datasheet: an EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges 
 
 ## Not covered
 
-The restart was run at 60 kOhm in the 10 uA range only. In the 100 uA range OUT settles 7 to 18 us after EN, long after EN_D, in a restart as in any wake. The row en_pulse_restart is missed until the range select is changed and the ramp lengthened.
+The restart was run at 60 kOhm in the 10 uA range only. In the 100 uA range OUT settles 7 to 18 us after EN, long after EN_D, in a restart as in any wake.
