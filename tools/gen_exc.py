@@ -34,11 +34,10 @@ xout_n out_sel outb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd
 xout_p out_sel outb VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off in power-down
 
 * CLAMP RELEASE
-* The clamp is released from out_sel itself, after the switch, and not from outb.
-* Released from outb, it let go a few ns before the weak out_sel PMOS turned the
-* switch on, and the range cells charged range_out to 0.47 V at ss_cold and then
-* dumped it into SENSE. The weak NMOS puts the trip point well above the switch
-* threshold, so both conduct for a short time and range_out never floats.
+* The range_out clamp is released from out_sel, not from outb. From outb it let
+* go a few ns before the weak out_sel PMOS turned the switch on, and the charge
+* the range cells left on range_out went into SENSE. The weak NMOS makes the
+* release trip late, so switch and clamp overlap briefly and range_out never floats.
 xrel_n dump_en out_sel VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, trips late
 xrel_p dump_en out_sel VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on in power-down
 
