@@ -128,7 +128,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
    * - DR19
      - EN_D released the comparator about 1 us after EN while VTH settles in about 3 us, and the function testbench woke only at 0.3 V on SENSE, where the race could not show. With the early release patched into a copy, EN_D came 1.2 to 1.9 us before VTH had settled, although OPEN did not pulse with the present sizes.
      - minor, functional
-     - EN_D trips on a ramp charged into three times the VTH filter by the same kind of current. The function testbench wakes at 60 kOhm and 6 kOhm too.
+     - EN_D trips on a ramp charged into three times (now five times) the VTH filter by the same kind of current. The function testbench wakes at 60 kOhm and 6 kOhm too.
      - open_valid, open_valid_time and function at every corner
      - met (EN_D 0.52 us after VTH at sf_cold)
    * - DR20

@@ -24,14 +24,16 @@ gs_bias turns the 1 uA pushed into IBIAS into the bias lines of the channel, buf
 - One VBN unit feeds the VBT diode, two units of pfet_01v8_lvt W=4, L=1.
 - VTH is the gate-source voltage of an nfet_01v8 diode of W=1, L=10, fed 1 uA near its zero-temperature-coefficient point, plus about 50 mV across a res_high_po of L=54 um. A 0.8 pF MIM capacitor filters it.
 - VTH and the EN_D ramp each have a local U line (a VBN unit into one U diode) instead of using VBP. The reason is in "EN_D ramp cell disturbed the bias lines".
-- The EN_D ramp is a U cell charging a 2.45 pF MIM capacitor, three times the VTH filter, into two inverters. Because the ramp and the VTH filter are charged by the same kind of current from lines that start together, the ratio of the two times does not depend on the corner. The first inverter has a weak NMOS (W=0.42, L=4) so that its trip point stays high at sf_cold, where the margin is smallest.
+- The EN_D ramp is a U cell charging a MIM capacitor of 45 by 45 um (about 4 pF), five times the VTH filter, into two inverters. It was three times until the restart on EN pulses needed a later EN_D ("EN pulses and the restart of gs_bias"). Because the ramp and the VTH filter are charged by the same kind of current from lines that start together, the ratio of the two times does not depend on the corner. The first inverter has a weak NMOS (W=0.42, L=4) so that its trip point stays high at sf_cold, where the margin is smallest.
 - Every pfet_01v8_lvt that is off with VDD across it in power-down is W=0.42, L=4 (see "lvt leakage of the enable gates").
+- EN enters through a node with a fast pull-up and a slow release and a Schmitt trigger, so any EN-low pulse that moves a clamp holds EN_N high long enough to empty the EN_D ramp and the start timer ("EN pulses and the restart of gs_bias").
+- For the first half microsecond a res_high_po of about 300 kOhm from VDD adds its current to the reference diode, released by a start timer built like the EN_D ramp ("Fast start of the bias lines").
 
 Wire estimates of 50 fF on VBN and 100 fF on VBP are placed as plain capacitors.
 
 ## Results
 
-All figures are from the bias bench with samples 0, with the chip's reference modelled as a pfet_01v8_lvt mirror output from VDD. EN rises at 2 us, t_vth_us is EN to VTH within 5 mV of its final value, and t_en_d_us is EN to EN_D at VDD/2. i_en_ua is the VDD current enabled, which now includes the 1 uA reference. i_pd_na is the VDD current with EN low. ibias_pin_v is the pin voltage while enabled.
+The table below is from the circuits of the first release (commit 67a20ad), before the fast start, the restart and the five-times ramp. The figures of the present circuit are in the two notes named above and in the README. All figures are from the bias bench with samples 0, with the chip's reference modelled as a pfet_01v8_lvt mirror output from VDD. EN rises at 2 us, t_vth_us is EN to VTH within 5 mV of its final value, and t_en_d_us is EN to EN_D at VDD/2. i_en_ua is the VDD current enabled, which now includes the 1 uA reference. i_pd_na is the VDD current with EN low. ibias_pin_v is the pin voltage while enabled.
 
 | Corner | VBN (V) | VBP (V) | VBT (V) | VTH (V) | t_vth_us | t_en_d_us | en_d_margin_us | i_en_ua | i_pd_na | ibias_pin_v |
 |---|---|---|---|---|---|---|---|---|---|---|

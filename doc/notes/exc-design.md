@@ -17,7 +17,7 @@ gs_exc sources 10 or 100 times the current into IBIAS from 100 U cells, identica
 
 - Ten cells have their gates on VBP and their drains on SENSE, so they are on whenever VBP is biased.
 - Ninety cells have their gates on a gate bus and their drains on a node range_out. A NAND of RANGE and EN_I and an inverter make the select signal. With it high, a transmission gate ties the gate bus to VBP. With it low, a PMOS pulls the gate bus to VDD.
-- An nfet_01v8 switch (W=20, L=0.5) connects range_out to SENSE. It has its own select, a NAND of RANGE and EN_D, so it closes about 4 us after EN. While the channel is enabled and the switch is open, two series nfet_01v8 (W=10, L=0.5) clamp range_out to VSS. In power-down both are open, which stops the leakage of the idle cells (see "Leakage of the idle range cells"), and the clamp empties range_out before the switch closes (see "SENSE overshoot at wake in the 100 uA range").
+- An nfet_01v8 switch (W=20, L=0.5) connects range_out to SENSE. It has its own select, a NAND of RANGE and EN_D, so it closes when EN_D rises. While the channel is enabled and until the switch conducts, two series nfet_01v8 (W=10, L=0.5) clamp range_out to VSS, the second one released from the switch's own select so that the clamp lets go only after the switch is on ("Range select of gs_exc"). In power-down both are open, which stops the leakage of the idle cells (see "Leakage of the idle range cells"), and the clamp empties range_out before the switch closes (see "SENSE overshoot at wake in the 100 uA range").
 - The off PMOS of the transmission gate and the gate-bus pull-up leak into VBP, so both have L=2.
 - Wire estimates are 200 fF on the gate bus, 100 fF on range_out and 150 fF on SENSE.
 
