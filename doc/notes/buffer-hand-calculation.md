@@ -38,28 +38,31 @@ For x = 4 and I_bleed = 36 nA this gives u = 2.30, f9 = 0.90, I_7 = 0.57 uA and 
 
 ## Current gain and node-A pole
 
-In weak inversion, eq. (4) without DIBL gives g11B ro7 = n / (exp(V_DS7/Vt) - 1). Eq. (6) and eq. (12) then give, with K1 = 2.5 (the mean of the two halves):
+In weak inversion, eq. (4) without DIBL gives g11B ro7 = (exp(V_DS7/Vt) - 1) / n. We take gm proportional to current, so gm11B/gm9B = I_7/I_2B and gm9A ro7 = (f9 I_2B / I_7) g11B ro7, and we use f9 in place of K2. Eq. (6) and eq. (12) then give, with K1 = 2.5 (the mean of the two halves):
 
-| Quantity | With the eq. (9) V_DS7 | With the simulated V_DS7 |
+| Quantity | With the eq. (9) V_DS7 (56 mV) | With the simulated V_DS7 (42.7 mV) |
 |---|---|---|
 | K1eff | 2.82 | 3.09 |
-| g11B ro7 | 0.20 | 0.37 |
-| A_I, eq. (6) | 21.2 | |
-| f_pA = omega_pA / 2 pi, eq. (12) | 2.3 MHz | 4.2 MHz |
+| g11B ro7 | 5.02 | 2.74 |
+| gm9A ro7 | 4.60 | 1.94 |
+| A_I, eq. (6) | 3.5 | 4.3 |
+| f_pA = omega_pA / 2 pi, eq. (12) | 11.7 MHz | 11.5 MHz |
 
-The loop-gain crossing of the pm bench at tt, 0.6 V and 5 pF is 2.68 MHz, so Gm is 84 uS and A_I = Gm / gm_in = 4.3. Eq. (6) overstates the boost by a factor of about five at this V_DS7, because the weak-inversion triode model makes ro7 far smaller than the device shows.
+The loop-gain crossing of the pm bench at tt, 0.6 V and 5 pF is 2.68 MHz, so Gm is 84 uS and A_I = Gm / gm_in = 4.3, as eq. (6) gives at the simulated V_DS7. M7 sits close to the saturation edge at this V_DS7, so the boost over K1 (alpha + (1 - alpha) K2) is small, and A_I rises quickly as V_DS7 falls towards Vt.
+
+An earlier version of this note used n / (exp(V_DS7/Vt) - 1), the reciprocal of eq. (4). That gave g11B ro7 = 0.37, A_I = 21.2 and a node-A pole near 4 MHz, and it led us to read the pm bench as a factor of five below eq. (6). The bench and eq. (6) agree once eq. (4) is used as written.
 
 ## Phase margin
 
 Eq. (13) is PM = 90 deg - atan(omega_GBW / omega_pA) with omega_GBW = A_I gm_in / C_L.
 
-| C_L | Eq. (13), A_I = 21.2, f_pA = 2.3 MHz | Eq. (13), A_I = 4.3, f_pA = 4.2 MHz | pm bench, tt, 0.6 V |
+| C_L | Eq. (13), A_I = 3.5, f_pA = 11.7 MHz | Eq. (13), A_I = 4.3, f_pA = 11.5 MHz | pm bench, tt, 0.6 V |
 |---|---|---|---|
-| 5 pF | 10 deg | 57 deg | 63.9 deg |
-| 20 pF | 35 deg | 81 deg | 83.4 deg |
-| 50 pF | 60 deg | 86 deg | 87.6 deg |
+| 5 pF | 80 deg | 77 deg | 63.9 deg |
+| 20 pF | 87 deg | 87 deg | 83.4 deg |
+| 50 pF | 89 deg | 89 deg | 87.6 deg |
 
-With the measured A_I the equation falls within 7 degrees of the bench. C_A is more than twice its 70 fF budget, mostly from the M11 drain junctions and the wide M5. The margin holds only because the simulated A_I is near 4.3. Note that a V_DS7 closer to Vt raises A_I, and the version with x = 3 had under 60 degrees at 5 pF in some corners.
+Eq. (13) keeps only the node-A pole, and it is 13 deg optimistic at 5 pF. The poles at nodes B, C and D of eq. (12), which the hand calculation leaves out, take the rest, so eq. (13) is an upper bound here and the pm bench judges the margin. C_A is more than twice its 70 fF budget, mostly from the M11 drain junctions and the wide M5. A V_DS7 closer to Vt raises A_I and the crossing frequency, and the version with x = 3 had under 60 degrees at 5 pF in some corners.
 
 ## Fall-slew ceiling
 
