@@ -45,23 +45,16 @@ xm9a_1 C1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.
 xm9a_2 C1 D1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm7_1 B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm7_2 B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* x = 4, V_DS7 near 1.6 Vt. x = 3 started a limit cycle and x = 2.5 latched.
-xm11a_1 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_2 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_3 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_4 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_5 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_6 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_7 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11a_8 A1 D1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_1 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_2 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_3 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_4 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_5 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_6 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_7 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11b_8 A1 D1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* x = 2, with V_PR setting V_DS7 near 1.63 Vt. With no V_PR, x = 3 started a limit cycle and
+* x = 2.5 latched, so V_PR must arrive with the tail current (both come from VBT).
+xm11a_1 A1 G1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_2 A1 G1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_3 A1 G1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11a_4 A1 G1 C1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_1 A1 G1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_2 A1 G1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_3 A1 G1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11b_4 A1 G1 B1 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NL-NCM RIGHT
 xm10b_1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -70,22 +63,14 @@ xm10a_1 C2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12
 xm10a_2 C2 D2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm8_1 B2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm8_2 B2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_1 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_2 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_3 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_4 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_5 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_6 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_7 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12a_8 A2 D2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_1 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_2 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_3 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_4 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_5 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_6 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_7 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm12b_8 A2 D2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_1 A2 G2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_2 A2 G2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_3 A2 G2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12a_4 A2 G2 C2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_1 A2 G2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_2 A2 G2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_3 A2 G2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm12b_4 A2 G2 B2 VSS sky130_fd_pr__nfet_01v8 l=1 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT BRANCHES
 * K1 of 3.1 (M5) and 2.7 (M6) by W/L. L = 0.6 narrows the spread of the error over the input
@@ -133,8 +118,48 @@ xda2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=4.5 w=0.84 nf=1 ad=0.2436 as=0.2436
 * and into C1 (falling edge, pulls A1 down through M11A). Node A then turns before OUT reaches its
 * target, so the overshoot at 5 pF stays small while a 20 pF load, which slews four times slower,
 * keeps most of its drive. Bottom plates on OUT.
-xcd2 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; about 88 fF
+xcd2 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 ; about 92 fF, up from 88 fF because x = 2 halves the M12 that it acts through
 xcc1 C1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 167 fF
+
+* FLOATING SOURCE V_PR
+* V_PR = R_PR I_PR lies between each diode (D1, D2) and its M11 or M12 gates (G1, G2), 1.04 to
+* 1.11 Vt over the corners. The push copy feeds the gate end and the pull copy drains the diode
+* end, so M9B and M10B carry the pair current alone.
+xrpr1 G1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=115 ; about 115 kOhm, kept low for noise
+xrpr2 G2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=115
+
+* PTAT CELL
+* MA and the four MB units carry the same I_a, so PS sits at the gate-voltage difference of a
+* 1:4 density ratio (about 1.9 Vt with MB's body on VSS), and R_P turns it into I_P.
+* MF closes the loop around MB and supplies I_P - I_a. Fed from VBT, the cell needs no start-up.
+xmpa PA VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_a, 45 nA at tt; long, since a 5 % error moves V_PR by 2 %
+xmpb PX VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma PA PA VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb_1 PX PA PS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb_2 PX PA PS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb_3 PX PA PS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb_4 PX PA PS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf PS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, keeps PX clear of the MPB drain at fs_hot
+xrp_1 PS PR1 VSS sky130_fd_pr__res_high_po w=0.35 l=99 ; R_P, same kind and width as R_PR
+xrp_2 PR1 PR2 VSS sky130_fd_pr__res_high_po w=0.35 l=99
+xrp_3 PR2 PR3 VSS sky130_fd_pr__res_high_po w=0.35 l=99
+xrp_4 PR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=99
+
+* I_PR COPIES
+* PN carries 0.8 of the PTAT current and a constant part from VBT. The constant part offsets the
+* rise of the loop's own term with temperature, so V_DS7/Vt stays within 1.5 % of 1.63.
+xmfc PN PX VDD VDD sky130_fd_pr__pfet_01v8_lvt l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.8 of MF by W/L
+xmpc PN VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt l=5 w=2.72 nf=1 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 ; 0.8 I_a plus I_C, 60 nA at tt
+xnd PN PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, the pull mismatch shows as offset
+xnp_1 PP PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp_2 PP PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd PP PP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion, for noise and matching
+xpush1 G1 PP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpush2 G2 PP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1_1 D1 PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1_2 D1 PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2_1 D2 PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2_2 D2 PN VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-DOWN CLAMPS
 * minimum-area switches, L = 0.5 to keep their off leakage out of node A
@@ -146,5 +171,11 @@ xsout OUT EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.14
 xsbl BL EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xscs CS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CS is the MC6 gate
 xsg G34 EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xspa PA EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xspn PN EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The PX and PP clamps are long lvt devices. At 0.5 um their leakage at fs_hot fed PX and PP and
+* took V_PR down to 7 mV.
+xspx PX EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xspp PP EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gs_buf
 
