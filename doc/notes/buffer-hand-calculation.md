@@ -13,14 +13,15 @@ These are the current sizes. The calculations below were made for the first cut,
 | M1A, M2A | 6 each | 2.2/4.45 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side, moderate inversion ("gs_buf input pair inversion level") |
 | M1B, M2B | 3 each | 2.2/4.45 pfet_01v8_lvt | |
 | M7, M8, M9A, M9B, M10A, M10B | 2 each | 6/1 nfet_01v8 | K2 = 1 by size |
-| M11A, M11B, M12A, M12B | 8 each | 6/1 nfet_01v8 | x = 4 |
+| M11A, M11B, M12A, M12B | 4 each | 6/1 nfet_01v8 | x = 2, with V_PR setting V_DS7 ("gs_buf floating source V_PR") |
 | M5 | 5 | 4.4/0.6 nfet_01v8 | K1 = 3.1 by W/L ("gs_buf buffer error, third attempt") |
 | M6 | 4 | 4.83/0.6 nfet_01v8 | K1 = 2.7 by W/L, centres the error at fs_hot |
 | MC6 | 2 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
 | M3, M4 | 3 each | 11.2/2.8 pfet_01v8_lvt | 1:1 |
 | node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing ("gs_buf limit cycle after large steps") |
-| edge damping | 1 each | cap_mim_m3_1, 6.5 by 6.5 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
+| edge damping | 1 each | cap_mim_m3_1, 6.8 by 6.8 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
 | bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt ("gs_buf supply current with an open sensor at wake-up") |
+| V_PR | R_PR of 0.35/115 res_high_po a side, a PTAT cell and push and pull copies | | holds V_DS7 near 1.63 Vt at x = 2 ("gs_buf floating source V_PR") |
 
 ## Inputs
 
