@@ -4,7 +4,7 @@ The model testbench was run on the schematic at commit 4f27155 (`signoff sim sig
 
 | Corner, range | First release (67a20ad) | With V_PR (4f27155) |
 |---|---|---|
-| tt, 10 uA | 4.66 % | no figure (the model bench stops when one range fails) |
+| tt, 10 uA | 4.66 % | 8.08 % (from the run log; signoff reports the row as not measured because the 100 uA run failed) |
 | tt, 100 uA | met | no figure: the turn-on fit of tools/model_fit.py stops at its evaluation limit |
 | ss_cold, 10 uA | 8.46 % | 25.6 % (limit 15 %) |
 | ff_hot, 10 uA | not run | 4.09 % |
