@@ -13,14 +13,15 @@ These are the current sizes. The calculations below were made for the first cut,
 | M1A, M2A | 6 each | 2.2/4.45 pfet_01v8_lvt | alpha = 2/3, 88 um2 a side, moderate inversion ("gs_buf input pair inversion level") |
 | M1B, M2B | 3 each | 2.2/4.45 pfet_01v8_lvt | |
 | M7, M8, M9A, M9B, M10A, M10B | 2 each | 6/1 nfet_01v8 | K2 = 1 by size |
-| M11A, M11B, M12A, M12B | 8 each | 6/1 nfet_01v8 | x = 4 |
+| M11A, M11B, M12A, M12B | 4 each | 6/1 nfet_01v8 | x = 2, with V_PR setting V_DS7 ("gs_buf floating source V_PR") |
 | M5 | 5 | 4.4/0.6 nfet_01v8 | K1 = 3.1 by W/L ("gs_buf buffer error, third attempt") |
 | M6 | 4 | 4.83/0.6 nfet_01v8 | K1 = 2.7 by W/L, centres the error at fs_hot |
 | MC6 | 2 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
 | M3, M4 | 3 each | 11.2/2.8 pfet_01v8_lvt | 1:1 |
 | node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing ("gs_buf limit cycle after large steps") |
-| edge damping | 1 each | cap_mim_m3_1, 6.5 by 6.5 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
+| edge damping | 1 each | cap_mim_m3_1, 6.8 by 6.8 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
 | bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt ("gs_buf supply current with an open sensor at wake-up") |
+| V_PR | R_PR of 0.35/115 res_high_po a side, a PTAT cell and push and pull copies | | holds V_DS7 near 1.63 Vt at x = 2 ("gs_buf floating source V_PR") |
 
 ## Inputs
 
@@ -38,28 +39,31 @@ For x = 4 and I_bleed = 36 nA this gives u = 2.30, f9 = 0.90, I_7 = 0.57 uA and 
 
 ## Current gain and node-A pole
 
-In weak inversion, eq. (4) without DIBL gives g11B ro7 = n / (exp(V_DS7/Vt) - 1). Eq. (6) and eq. (12) then give, with K1 = 2.5 (the mean of the two halves):
+In weak inversion, eq. (4) without DIBL gives g11B ro7 = (exp(V_DS7/Vt) - 1) / n. We take gm proportional to current, so gm11B/gm9B = I_7/I_2B and gm9A ro7 = (f9 I_2B / I_7) g11B ro7, and we use f9 in place of K2. Eq. (6) and eq. (12) then give, with K1 = 2.5 (the mean of the two halves):
 
-| Quantity | With the eq. (9) V_DS7 | With the simulated V_DS7 |
+| Quantity | With the eq. (9) V_DS7 (56 mV) | With the simulated V_DS7 (42.7 mV) |
 |---|---|---|
 | K1eff | 2.82 | 3.09 |
-| g11B ro7 | 0.20 | 0.37 |
-| A_I, eq. (6) | 21.2 | |
-| f_pA = omega_pA / 2 pi, eq. (12) | 2.3 MHz | 4.2 MHz |
+| g11B ro7 | 5.02 | 2.74 |
+| gm9A ro7 | 4.60 | 1.94 |
+| A_I, eq. (6) | 3.5 | 4.3 |
+| f_pA = omega_pA / 2 pi, eq. (12) | 11.7 MHz | 11.5 MHz |
 
-The loop-gain crossing of the pm bench at tt, 0.6 V and 5 pF is 2.68 MHz, so Gm is 84 uS and A_I = Gm / gm_in = 4.3. Eq. (6) overstates the boost by a factor of about five at this V_DS7, because the weak-inversion triode model makes ro7 far smaller than the device shows.
+The loop-gain crossing of the pm bench at tt, 0.6 V and 5 pF is 2.68 MHz, so Gm is 84 uS and A_I = Gm / gm_in = 4.3, as eq. (6) gives at the simulated V_DS7. M7 sits close to the saturation edge at this V_DS7, so the boost over K1 (alpha + (1 - alpha) K2) is small, and A_I rises quickly as V_DS7 falls towards Vt.
+
+An earlier version of this note used n / (exp(V_DS7/Vt) - 1), the reciprocal of eq. (4). That gave g11B ro7 = 0.37, A_I = 21.2 and a node-A pole near 4 MHz, and it led us to read the pm bench as a factor of five below eq. (6). The bench and eq. (6) agree once eq. (4) is used as written.
 
 ## Phase margin
 
 Eq. (13) is PM = 90 deg - atan(omega_GBW / omega_pA) with omega_GBW = A_I gm_in / C_L.
 
-| C_L | Eq. (13), A_I = 21.2, f_pA = 2.3 MHz | Eq. (13), A_I = 4.3, f_pA = 4.2 MHz | pm bench, tt, 0.6 V |
+| C_L | Eq. (13), A_I = 3.5, f_pA = 11.7 MHz | Eq. (13), A_I = 4.3, f_pA = 11.5 MHz | pm bench, tt, 0.6 V |
 |---|---|---|---|
-| 5 pF | 10 deg | 57 deg | 63.9 deg |
-| 20 pF | 35 deg | 81 deg | 83.4 deg |
-| 50 pF | 60 deg | 86 deg | 87.6 deg |
+| 5 pF | 80 deg | 77 deg | 63.9 deg |
+| 20 pF | 87 deg | 87 deg | 83.4 deg |
+| 50 pF | 89 deg | 89 deg | 87.6 deg |
 
-With the measured A_I the equation falls within 7 degrees of the bench. C_A is more than twice its 70 fF budget, mostly from the M11 drain junctions and the wide M5. The margin holds only because the simulated A_I is near 4.3. Note that a V_DS7 closer to Vt raises A_I, and the version with x = 3 had under 60 degrees at 5 pF in some corners.
+Eq. (13) keeps only the node-A pole, and it is 13 deg optimistic at 5 pF. The poles at nodes B, C and D of eq. (12), which the hand calculation leaves out, take the rest, so eq. (13) is an upper bound here and the pm bench judges the margin. C_A is more than twice its 70 fF budget, mostly from the M11 drain junctions and the wide M5. A V_DS7 closer to Vt raises A_I and the crossing frequency, and the version with x = 3 had under 60 degrees at 5 pF in some corners.
 
 ## Fall-slew ceiling
 
