@@ -77,7 +77,7 @@ RES_PITCH = 830
 RES_RPM = (460, 200)       # rpm beyond the poly, across and along
 RES_PSDM = (110, 110)
 RES_NPC = (95, 95)
-RES_STRIP_MAX = 12000      # longest body of one strip
+RES_STRIP_MAX = 20000      # longest body of one strip
 RES_MARGIN = 750           # ring to strips, so that the psdm of both keeps psdm.1
 
 
@@ -160,22 +160,45 @@ NMOS_ROWS = [
          tracks=["A1", "VSS", "A2", "E6", "G34", "CS", "BL", "EN_N", "OUT"]),
 ]
 
-# NL-NCM halves in two cross-coupled rows. Each row holds half of every unit of both halves,
-# the left half on one side and the right half on the other, and the second row swaps the
-# sides. A left device and its right twin (M7 and M8, M9 and M10, M11 and M12) then share a
-# centroid at the middle of the two rows, so a gradient across the rows adds no offset.
-# Each row ends in one clamp of either half, all four of one size, so that both rows have the
-# same width and are centred on the same x.
-NCM_LEFT = ["xm9b", "xm9a", "xm7", "xm11a", "xm11b"]
-NCM_RIGHT = ["xm10b", "xm10a", "xm8", "xm12a", "xm12b"]
-NCM_ROWS = [
-    dict(name="ncm1", left=["xsd1"], right=["xsd2"]),
-    dict(name="ncm2", left=["xsa2"], right=["xsa1"]),
+# Cross-coupled row pairs. Each row holds half of every unit of both halves of a matched
+# pair of groups, the left groups on one side and the right groups on the other, and the
+# second row swaps the sides. A left device and its right twin (M7 and M8, M9 and M10, M11
+# and M12, the two pull copies) then share a centroid at the middle of the two rows, so a
+# gradient across the rows adds no offset. Each row ends in devices of one size on either
+# side, so that both rows have the same width and are centred on the same x.
+CROSS_ROWS = [
+    dict(names=["ncm1", "ncm2"],
+         left=["xm9b", "xm9a", "xm7", "xm11a", "xm11b"],
+         right=["xm10b", "xm10a", "xm8", "xm12a", "xm12b"],
+         ends=[(["xsd1"], ["xsd2"]), (["xsa2"], ["xsa1"])], dummies=True,
+         tracks=["A1", "VSS", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "G1", "G2", "EN_N"]),
+    dict(names=["pull1", "pull2"], left=["xpull1"], right=["xpull2"], ends=[([], []), ([], [])],
+         dummies=False,
+         tracks=["VSS", "D1", "D2", "PN"]),
 ]
-NCM_TRACKS = ["A1", "VSS", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "EN_N"]
 
-# resistor rows in the p-substrate, above the NL-NCM rows
-RES_ROWS = []
+# V_PR and its PTAT cell, below the output row so that the node-A risers stay short. The
+# NMOS region is drawn bottom up in this order.
+NMOS_ORDER = ["resistors", "ptat", "pull_mirror", "pull1", "pull2", "output", "ncm1", "ncm2"]
+RES_ROWS = [
+    dict(name="resistors", core=["xrpr1", "xrpr2"], outer="xrp",
+         tracks=["VSS", "PS", "PR1", "PR2", "PR3", "D1", "G1", "D2", "G2"]),
+]
+VPR_NMOS_ROWS = [
+    dict(name="ptat", core=["xma", "xmb"], dummies=True, left=["xspa", "xnd"], right=["xspn"],
+         tracks=["VSS", "PA", "PX", "PS", "PN", "EN_N"]),
+    dict(name="pull_mirror", core=["xnp"], dummies=False, left=[], right=[],
+         tracks=["VSS", "PN", "PP"]),
+]
+VPR_PMOS_ROWS = [
+    dict(name="push", core=["xpush1", "xpush2"], dummies=False, left=[], right=[],
+         tracks=["VDD", "G1", "G2", "PP"]),
+    dict(name="ptat_diode", core=[], dummies=False, left=["xpd", "xmfc"], right=[],
+         tracks=["VDD", "PP", "PX", "PN"]),
+    dict(name="ptat_mirror", core=[], dummies=False,
+         left=["xmf", "xmpa", "xmpb", "xmpc"], right=["xspx", "xspp"],
+         tracks=["VDD", "PS", "PA", "PX", "PN", "PP", "VBT", "EN_I"]),
+]
 
 PAIR_TRACKS = ["A1", "VDD", "A2", "D1", "D2", "CS", "INP", "INN"]
 
@@ -198,8 +221,9 @@ PMOS_ROWS = [
 
 # Vertical met3 risers between the channels, as a fraction of the inner width
 RISERS = {
-    "EN_N": 0.04, "OUT": 0.10, "BL": 0.16, "INP": 0.19, "D1": 0.28, "C1": 0.33, "A1": 0.38,
-    "B1": 0.44, "CS": 0.50, "B2": 0.56, "A2": 0.62, "C2": 0.67, "D2": 0.72, "INN": 0.78,
+    "EN_N": 0.04, "OUT": 0.10, "PS": 0.13, "BL": 0.16, "INP": 0.19, "D1": 0.28, "G1": 0.31,
+    "C1": 0.33, "A1": 0.38, "PA": 0.41, "B1": 0.44, "PP": 0.47, "CS": 0.50, "PN": 0.53,
+    "B2": 0.56, "PX": 0.59, "A2": 0.62, "C2": 0.67, "G2": 0.69, "D2": 0.72, "INN": 0.78,
     "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
 }
 
@@ -460,6 +484,13 @@ def draw_resistor_row(layout, resistors, x0, y0, channel):
     return top
 
 
+def resistor_row(row, groups):
+    """The core resistors with the outer group split half to either side."""
+    outer = groups.pop(row["outer"])
+    core = [unit for name in row["core"] for unit in groups.pop(name)]
+    return outer[:len(outer) // 2] + core + outer[len(outer) // 2:]
+
+
 def resistor_row_width(resistors):
     return (sum(len(strips(resistor)) for resistor in resistors) - 1) * RES_PITCH + RES_WIDTH
 
@@ -479,23 +510,24 @@ def row_devices(row, groups, supply):
     return left + ordered + right
 
 
-def ncm_rows(groups):
-    """The two cross-coupled NL-NCM rows, closed by a dummy at each end."""
+def cross_rows(cross, groups):
+    """The two rows of a cross-coupled pair, each closed by a dummy at both ends where asked."""
     halves = {}
-    for name in NCM_LEFT + NCM_RIGHT:
+    for name in cross["left"] + cross["right"]:
         units = groups.pop(name)
         if len(units) % 2:
-            sys.exit(f"{name}: {len(units)} units cannot be split over the two NL-NCM rows")
+            sys.exit(f"{name}: {len(units)} units cannot be split over two cross-coupled rows")
         halves[name] = (units[:len(units) // 2], units[len(units) // 2:])
     rows = []
-    for index, row in enumerate(NCM_ROWS):
-        near, far = (NCM_LEFT, NCM_RIGHT) if index == 0 else (NCM_RIGHT, NCM_LEFT)
+    for index, (left_ends, right_ends) in enumerate(cross["ends"]):
+        near, far = (cross["left"], cross["right"])[::1 if index == 0 else -1]
         left_side = core_order([(name, halves[name][index]) for name in near])
         right_side = core_order([(name, halves[name][index]) for name in far])[::-1]
         core = left_side + right_side
-        core = [dummy_like(core[0], "VSS")] + core + [dummy_like(core[-1], "VSS")]
-        ends_left = [unit for name in row["left"] for unit in groups.pop(name)]
-        ends_right = [unit for name in row["right"] for unit in groups.pop(name)]
+        if cross["dummies"]:
+            core = [dummy_like(core[0], "VSS")] + core + [dummy_like(core[-1], "VSS")]
+        ends_left = [unit for name in left_ends for unit in groups.pop(name)]
+        ends_right = [unit for name in right_ends for unit in groups.pop(name)]
         rows.append(ends_left + core + ends_right)
     return rows
 
@@ -523,23 +555,26 @@ def build():
         groups.setdefault(device.group, []).append(device)
 
     # blocks of one row, or of two rows facing one channel
-    nmos_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VSS")],
-                        tracks=row["tracks"]) for row in NMOS_ROWS]
-    nmos_blocks += [dict(name=row["name"], rows=[devices], tracks=NCM_TRACKS)
-                    for row, devices in zip(NCM_ROWS, ncm_rows(groups))]
-    nmos_blocks += [dict(name=row["name"], rows=[[unit for name in row["groups"]
-                                                  for unit in groups.pop(name)]],
-                         tracks=row["tracks"], resistors=True) for row in RES_ROWS]
+    nmos_blocks = [dict(name=row["name"], rows=[resistor_row(row, groups)], tracks=row["tracks"],
+                        resistors=True) for row in RES_ROWS]
+    nmos_blocks += [dict(name=row["name"], rows=[row_devices(row, groups, "VSS")],
+                         tracks=row["tracks"]) for row in VPR_NMOS_ROWS + NMOS_ROWS]
+    for cross in CROSS_ROWS:
+        nmos_blocks += [dict(name=name, rows=[devices], tracks=cross["tracks"])
+                        for name, devices in zip(cross["names"], cross_rows(cross, groups))]
+    nmos_blocks.sort(key=lambda block: NMOS_ORDER.index(block["name"]))
     # Pair rows 1 and 2 face one channel where a shift clears their stubs. Short pair units
     # leave no such shift, and then every pair row gets its own channel.
     pairs = pair_rows(groups)
     shift = facing_shift(pairs[0], pairs[1], PAIR_TRACKS)
+    pmos_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
+                        tracks=row["tracks"]) for row in VPR_PMOS_ROWS]
     if shift is None:
-        pmos_blocks = [dict(name=f"pair{index + 1}", rows=[row], tracks=PAIR_TRACKS, shift=0)
-                       for index, row in enumerate(pairs)]
+        pmos_blocks += [dict(name=f"pair{index + 1}", rows=[row], tracks=PAIR_TRACKS, shift=0)
+                        for index, row in enumerate(pairs)]
     else:
-        pmos_blocks = [dict(name="pair12", rows=pairs[:2], tracks=PAIR_TRACKS, shift=shift),
-                       dict(name="pair3", rows=pairs[2:], tracks=PAIR_TRACKS, shift=0)]
+        pmos_blocks += [dict(name="pair12", rows=pairs[:2], tracks=PAIR_TRACKS, shift=shift),
+                        dict(name="pair3", rows=pairs[2:], tracks=PAIR_TRACKS, shift=0)]
     pmos_blocks += [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
                          tracks=row["tracks"]) for row in PMOS_ROWS]
     if groups:
