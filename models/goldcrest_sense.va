@@ -44,6 +44,83 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
     parameter real gain_error = 0;       // OUT minus SENSE per volt of SENSE
     parameter real r_clamp = 1e3;        // OUT to VSS in power-down (Ohm)
 
+    // BUFFER OFFSET DURING THE WAKE
+    // The floating source of gs_buf charges its gates for microseconds after EN, and the
+    // offset follows. A table of knots from the buf_wake testbench carries it, because
+    // OpenVAF has no array parameters.
+    parameter real off_t1 = 1;         // knot times of the offset table, after EN (us)
+    parameter real off_t2 = 2;
+    parameter real off_t3 = 3;
+    parameter real off_t4 = 4;
+    parameter real off_t5 = 5;
+    parameter real off_t6 = 6;
+    parameter real off_t7 = 7;
+    parameter real off_t8 = 8;
+    parameter real off_t9 = 9;
+    parameter real off_t10 = 10;
+    parameter real off_t11 = 11;
+    parameter real off_t12 = 12;
+    parameter real off_t13 = 13;
+    parameter real off_t14 = 14;
+    parameter real off_t15 = 15;
+    parameter real off_t16 = 16;
+    parameter real off_t17 = 17;
+    parameter real off_t18 = 18;
+    parameter real off_t19 = 19;
+    parameter real off_t20 = 20;
+    parameter real off_t21 = 21;
+    parameter real off_t22 = 22;
+    parameter real off_t23 = 23;
+    parameter real off_t24 = 24;
+    parameter real off_low1 = 0;        // OUT minus SENSE less v_offset at 0.05 V, at each knot (V)
+    parameter real off_low2 = 0;
+    parameter real off_low3 = 0;
+    parameter real off_low4 = 0;
+    parameter real off_low5 = 0;
+    parameter real off_low6 = 0;
+    parameter real off_low7 = 0;
+    parameter real off_low8 = 0;
+    parameter real off_low9 = 0;
+    parameter real off_low10 = 0;
+    parameter real off_low11 = 0;
+    parameter real off_low12 = 0;
+    parameter real off_low13 = 0;
+    parameter real off_low14 = 0;
+    parameter real off_low15 = 0;
+    parameter real off_low16 = 0;
+    parameter real off_low17 = 0;
+    parameter real off_low18 = 0;
+    parameter real off_low19 = 0;
+    parameter real off_low20 = 0;
+    parameter real off_low21 = 0;
+    parameter real off_low22 = 0;
+    parameter real off_low23 = 0;
+    parameter real off_low24 = 0;
+    parameter real off_high1 = 0;       // the same at 0.6 V (V)
+    parameter real off_high2 = 0;
+    parameter real off_high3 = 0;
+    parameter real off_high4 = 0;
+    parameter real off_high5 = 0;
+    parameter real off_high6 = 0;
+    parameter real off_high7 = 0;
+    parameter real off_high8 = 0;
+    parameter real off_high9 = 0;
+    parameter real off_high10 = 0;
+    parameter real off_high11 = 0;
+    parameter real off_high12 = 0;
+    parameter real off_high13 = 0;
+    parameter real off_high14 = 0;
+    parameter real off_high15 = 0;
+    parameter real off_high16 = 0;
+    parameter real off_high17 = 0;
+    parameter real off_high18 = 0;
+    parameter real off_high19 = 0;
+    parameter real off_high20 = 0;
+    parameter real off_high21 = 0;
+    parameter real off_high22 = 0;
+    parameter real off_high23 = 0;
+    parameter real off_high24 = 0;
+
     // COMPARATOR
     parameter real v_threshold = 0.9;    // SENSE level that asserts OPEN (V)
     parameter real v_step = 5e-3;        // width of the comparator step (V)
@@ -56,6 +133,7 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
     real vdd, en, high, on_target, range_target, tau_bias, tau_cells;
     real i_ref, cells_on, i_exc, drive;
     real v_target, error, share, gm, i_limit, i_out, ready, v_open;
+    real since, weight, dev_low, dev_high, level;
 
     analog function real step;
         input x, width;
@@ -75,6 +153,25 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
                 softplus = width * ln(1 + exp(x / width));
         end
     endfunction
+
+    // weight of the knot at here in a piecewise-linear table
+    analog function real hat;
+        input x, before, here, after;
+        real x, before, here, after;
+        begin
+            if (x <= before || x >= after)
+                hat = 0;
+            else if (x <= here)
+                hat = (x - before) / (here - before);
+            else
+                hat = (after - x) / (after - here);
+        end
+    endfunction
+
+`define KNOT(before, here, after, low, high) \
+        weight = hat(since, before, here, after); \
+        dev_low = dev_low + weight * low; \
+        dev_high = dev_high + weight * high;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -113,8 +210,40 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
         I(VDD, SENSE) <+ i_exc;
         I(SENSE, VSS) <+ c_sense * ddt(V(SENSE, VSS));
 
+        // OFFSET TABLE
+        // held at its first knot before the table starts and at its last after it ends
+        since = V(clock);
+        dev_low = 0;
+        dev_high = 0;
+        `KNOT(-1e6, off_t1, off_t2, off_low1, off_high1)
+        `KNOT(off_t1, off_t2, off_t3, off_low2, off_high2)
+        `KNOT(off_t2, off_t3, off_t4, off_low3, off_high3)
+        `KNOT(off_t3, off_t4, off_t5, off_low4, off_high4)
+        `KNOT(off_t4, off_t5, off_t6, off_low5, off_high5)
+        `KNOT(off_t5, off_t6, off_t7, off_low6, off_high6)
+        `KNOT(off_t6, off_t7, off_t8, off_low7, off_high7)
+        `KNOT(off_t7, off_t8, off_t9, off_low8, off_high8)
+        `KNOT(off_t8, off_t9, off_t10, off_low9, off_high9)
+        `KNOT(off_t9, off_t10, off_t11, off_low10, off_high10)
+        `KNOT(off_t10, off_t11, off_t12, off_low11, off_high11)
+        `KNOT(off_t11, off_t12, off_t13, off_low12, off_high12)
+        `KNOT(off_t12, off_t13, off_t14, off_low13, off_high13)
+        `KNOT(off_t13, off_t14, off_t15, off_low14, off_high14)
+        `KNOT(off_t14, off_t15, off_t16, off_low15, off_high15)
+        `KNOT(off_t15, off_t16, off_t17, off_low16, off_high16)
+        `KNOT(off_t16, off_t17, off_t18, off_low17, off_high17)
+        `KNOT(off_t17, off_t18, off_t19, off_low18, off_high18)
+        `KNOT(off_t18, off_t19, off_t20, off_low19, off_high19)
+        `KNOT(off_t19, off_t20, off_t21, off_low20, off_high20)
+        `KNOT(off_t20, off_t21, off_t22, off_low21, off_high21)
+        `KNOT(off_t21, off_t22, off_t23, off_low22, off_high22)
+        `KNOT(off_t22, off_t23, off_t24, off_low23, off_high23)
+        `KNOT(off_t23, off_t24, 1e6, off_low24, off_high24)
+        level = min(max((V(SENSE, VSS) - 0.05) / 0.55, 0), 1);
+
         // BUFFER
-        v_target = V(SENSE, VSS) * (1 + gain_error) + v_offset;
+        v_target = V(SENSE, VSS) * (1 + gain_error) + v_offset
+                   + en * (dev_low + level * (dev_high - dev_low));
         error = v_target - V(OUT, VSS);
         // bandwidth taken linearly from 0.05 to 0.3 V on OUT and held outside
         share = softplus((V(OUT, VSS) - 0.05) / 0.25, 0.05) - softplus((V(OUT, VSS) - 0.3) / 0.25, 0.05);

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tools import model_fit
 from tools.model_fit import SimulationError, require
 
@@ -124,6 +126,21 @@ def fit_parameters(work, header, netlist, high):
         (error_mv[vin],) = require(run, "err_mv")
     gain_error = (error_mv[0.6] - error_mv[0.05]) * 1e-3 / 0.55
 
+    # the offset while the floating source of gs_buf settles, as a table over time
+    deviations = []
+    for vin in (0.05, 0.6):
+        folder = work / f"buf_wake_{vin:g}"
+        run = simulate(folder, compose(bench / "buf_wake.sp", {"vin": vin}, header, netlist))
+        (t_en,) = require(run, "t_en_us")
+        time, sense, out = model_fit.read_waveform(folder / "buf_wake.dat", 2)
+        since_us = (time - t_en * 1e-6) * 1e6
+        if deviations and (since_us.shape != deviations[0][0].shape
+                           or np.max(np.abs(since_us - deviations[0][0])) > 1e-6):
+            raise SimulationError("the buf_wake runs do not share a time axis")
+        deviations.append((since_us, model_fit.offset_deviation(time, sense, out)))
+    knots, (low, high_level), table_error = model_fit.offset_knots(
+        deviations[0][0], [deviations[0][1], deviations[1][1]])
+
     parameters = {
         "v_ibias": v_ibias,
         "exc_error": error_low / 100,
@@ -146,6 +163,11 @@ def fit_parameters(work, header, netlist, high):
     }
     if high:
         parameters["tau_range"] = turn_on["tau_range"]
+    for number, (time_us, value_low, value_high) in enumerate(zip(knots, low, high_level), 1):
+        parameters[f"off_t{number}"] = time_us
+        parameters[f"off_low{number}"] = value_low
+        parameters[f"off_high{number}"] = value_high
+    figures["offset_table_err_mv"] = table_error * 1e3
     figures["turn_on_fit_rms_us"] = turn_on["fit_rms_us"]
     figures["coupling_fit_rms"] = coupling["coupling_rms"]
     figures["i_ref_ua"] = i_ref
@@ -203,8 +225,10 @@ def main():
     (work / "parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "high_range": high,
          "parameters": parameters, "figures": figures}, indent=1))
+    # the offset table stays in parameters.json and the card
     for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
+        if not name.startswith("off_"):
+            print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -17,6 +17,9 @@ STEP_WIDTH = 0.02  # us, the smooth steps of the model
 # alone picks the steepest slope and mispredicts the 60 kOhm wake-up by up to 19 %.
 COMP_WIDTH = 0.1
 GRID_US = 0.01
+OFFSET_KNOTS = 24  # as many as models/goldcrest_sense.va has
+# V, OUT minus SENSE from its final value, inside which the buffer is taken to follow SENSE
+FOLLOW_BAND = 5e-3
 
 
 class SimulationError(RuntimeError):
@@ -261,6 +264,66 @@ def closed_loop_bandwidth(ugf, loop_gain_db):
     if not (math.isfinite(ugf) and ugf > 0) or gain <= 1:
         raise SimulationError(f"no unity-gain crossing to take a bandwidth from ({ugf}, {loop_gain_db} dB)")
     return ugf * math.sqrt((gain + 1) / (gain - 1))
+
+
+# BUFFER OFFSET DURING THE WAKE
+
+def offset_deviation(time, sense, out, tail=1e-6):
+    """OUT minus SENSE, less its mean over the last tail seconds."""
+    offset = out - sense
+    last = time >= time[-1] - tail
+    if last.sum() < 2:
+        raise SimulationError("the run is too short for a final offset")
+    return offset - float(np.mean(offset[last]))
+
+
+def interpolate_knots(time_us, knots, values):
+    """The piecewise-linear table of the model, held at its end values outside the knots."""
+    return np.interp(time_us, knots, values)
+
+
+def offset_knots(time_us, deviations, count=OFFSET_KNOTS, band=FOLLOW_BAND):
+    """Knot times (us after EN) and values of a table shared by every deviation curve.
+
+    The table starts where the last curve enters the band for good, since before that OUT
+    is still slewing and the model's own slew and bandwidth describe it. Knots are added
+    one at a time where the table is furthest from any curve. Returns the times, the values
+    of each curve and the largest difference between table and curves.
+    """
+    time_us = np.asarray(time_us, dtype=float)
+    curves = [np.asarray(curve, dtype=float) for curve in deviations]
+    if not curves or any(curve.shape != time_us.shape for curve in curves):
+        raise SimulationError("deviation curves do not match their time axis")
+    if count < 2 or time_us.size < count:
+        raise SimulationError(f"cannot place {count} knots on {time_us.size} samples")
+    start = 0
+    for curve in curves:
+        outside = np.nonzero(np.abs(curve) > band)[0]
+        if outside.size and outside[-1] == time_us.size - 1:
+            raise SimulationError("OUT never comes within the band of its final offset")
+        if outside.size:
+            start = max(start, outside[-1] + 1)
+    if time_us.size - start < count:
+        raise SimulationError("too few samples after OUT follows SENSE")
+
+    chosen = [start, time_us.size - 1]
+    span = slice(start, time_us.size)
+
+    def misfit(chosen):
+        knots = time_us[chosen]
+        return np.max([np.abs(interpolate_knots(time_us[span], knots, curve[chosen])
+                              - curve[span]) for curve in curves], axis=0)
+
+    while len(chosen) < count:
+        errors = misfit(chosen)
+        worst_index = start + int(np.argmax(errors))
+        if worst_index in chosen:
+            # the table is exact already, so the spare knots go where they do no harm
+            spare = [k for k in range(start, time_us.size) if k not in chosen]
+            worst_index = spare[len(spare) // 2]
+        chosen = sorted(chosen + [worst_index])
+    errors = misfit(chosen)
+    return time_us[chosen], [curve[chosen] for curve in curves], float(np.max(errors))
 
 
 # AGREEMENT
