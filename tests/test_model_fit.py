@@ -239,3 +239,70 @@ def test_sweep_without_fitted_runs_fails(tmp_path):
     (folder / "parameters.json").write_text('{"high_range": 0, "parameters": {}}')
     with pytest.raises(SimulationError):
         model_sweep.fitted_runs(tmp_path)
+
+
+# BUFFER OFFSET DURING THE WAKE
+
+def test_offset_deviation_is_taken_from_the_final_offset():
+    time = np.linspace(0.0, 10e-6, 1001)
+    sense = np.full_like(time, 0.05)
+    out = sense + 1.5e-3 - 4e-3 * np.exp(-time / 1e-6)
+    deviation = model_fit.offset_deviation(time, sense, out)
+    assert deviation[0] == pytest.approx(-4e-3 + 4e-3 * math.exp(-9.5), abs=1e-6)
+    assert deviation[-1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lead_undoes_a_one_pole_lag():
+    time_us = np.arange(0.0, 10.0, 0.01)
+    tau_us = 0.3
+    target = np.where(time_us < 4.0, -4e-3, 0.0)
+    out = np.zeros_like(time_us)
+    for k in range(1, time_us.size):
+        out[k] = out[k - 1] + 0.01 / tau_us * (target[k - 1] - out[k - 1])
+    lead = model_fit.loop_lead(time_us, out, 1e6 / (2 * math.pi * tau_us))
+    assert np.max(np.abs(lead - target)[(time_us > 1.5) & (np.abs(time_us - 4.0) > 0.1)]) < 0.2e-3
+    doubled = model_fit.loop_lead(time_us, out, 1e6 / (2 * math.pi * 2 * tau_us))
+    assert np.max(np.abs(doubled - target)[time_us > 4.1]) > 1e-3
+
+
+def test_lead_without_bandwidth_fails():
+    with pytest.raises(SimulationError):
+        model_fit.loop_lead(np.arange(10.0), np.zeros(10), 0.0)
+
+
+def test_follow_start_is_where_the_last_curve_enters_the_band():
+    early = np.array([9e-3, 6e-3, 1e-3, 0, 0, 0, 0, 0])
+    late = np.array([-9e-3, -8e-3, -7e-3, -6e-3, 2e-3, 0, 0, 0])
+    assert model_fit.follow_start([early, late]) == 4
+    assert model_fit.follow_start([late, early]) == 4
+
+
+def test_follow_start_fails_when_out_never_follows():
+    with pytest.raises(SimulationError):
+        model_fit.follow_start([np.array([0, 0, 1e-3, 6e-3])])
+
+
+def test_knots_reproduce_a_piecewise_linear_offset():
+    time_us = np.arange(0.0, 20.0, 0.01)
+    low = np.interp(time_us, [0, 2, 4.5, 5, 20], [-2e-3, -2e-3, -4e-3, 0, 0])
+    high = np.interp(time_us, [0, 3, 4.5, 5.5, 20], [1e-3, 1e-3, 3e-3, 0, 0])
+    knots, (table_low, table_high), error = model_fit.offset_knots(time_us, [low, high], count=8)
+    assert len(knots) == 8 and np.all(np.diff(knots) > 0)
+    assert error < 1e-5
+    middle = np.arange(0.0, 20.0, 0.137)
+    assert np.allclose(model_fit.interpolate_knots(middle, knots, table_low),
+                       np.interp(middle, time_us, low), atol=1e-5)
+    assert np.allclose(model_fit.interpolate_knots(middle, knots, table_high),
+                       np.interp(middle, time_us, high), atol=1e-5)
+
+
+def test_knots_of_a_flat_offset_are_still_counted():
+    time_us = np.arange(0.0, 5.0, 0.01)
+    knots, (values,), error = model_fit.offset_knots(time_us, [np.zeros_like(time_us)], count=6)
+    assert len(knots) == 6 and np.all(np.diff(knots) > 0)
+    assert error == 0 and not np.any(values)
+
+
+def test_knots_on_mismatched_curves_fail():
+    with pytest.raises(SimulationError):
+        model_fit.offset_knots(np.arange(10.0), [np.zeros(9)], count=4)

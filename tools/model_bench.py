@@ -137,9 +137,13 @@ def fit_parameters(work, header, netlist, high):
         if deviations and (since_us.shape != deviations[0][0].shape
                            or np.max(np.abs(since_us - deviations[0][0])) > 1e-6):
             raise SimulationError("the buf_wake runs do not share a time axis")
-        deviations.append((since_us, model_fit.offset_deviation(time, sense, out)))
+        deviation = model_fit.offset_deviation(time, sense, out)
+        # the model's bandwidth is gbw_low at 0.05 V and gbw from 0.3 V up
+        lead = model_fit.loop_lead(since_us, deviation, bandwidth[min(vin, 0.3)])
+        deviations.append((since_us, deviation, lead))
+    band_start = model_fit.follow_start([curve for run in deviations for curve in run[1:]])
     knots, (low, high_level), table_error = model_fit.offset_knots(
-        deviations[0][0], [deviations[0][1], deviations[1][1]])
+        deviations[0][0], [deviations[0][2], deviations[1][2]], start=band_start)
 
     parameters = {
         "v_ibias": v_ibias,

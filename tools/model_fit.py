@@ -20,6 +20,7 @@ GRID_US = 0.01
 OFFSET_KNOTS = 24  # as many as models/goldcrest_sense.va has
 # V, OUT minus SENSE from its final value, inside which the buffer is taken to follow SENSE
 FOLLOW_BAND = 5e-3
+LEAD_SMOOTHING_US = 0.05
 
 
 class SimulationError(RuntimeError):
@@ -277,34 +278,53 @@ def offset_deviation(time, sense, out, tail=1e-6):
     return offset - float(np.mean(offset[last]))
 
 
+def loop_lead(time_us, deviation, bandwidth_hz):
+    """The offset that the model's one-pole buffer must be given for its OUT to follow
+    deviation, which was read on OUT and so already carries the loop's own lag."""
+    if not (math.isfinite(bandwidth_hz) and bandwidth_hz > 0):
+        raise SimulationError(f"no bandwidth to lead the offset with ({bandwidth_hz})")
+    tau_us = 1e6 / (2 * math.pi * bandwidth_hz)
+    lead = deviation + tau_us * np.gradient(deviation, time_us)
+    # a 50 ns mean, because the step of the interpolated waveform makes the slope jagged
+    width = max(int(round(LEAD_SMOOTHING_US / np.median(np.diff(time_us)))), 1)
+    if width > 1:
+        padded = np.pad(lead, (width // 2, width - 1 - width // 2), mode="edge")
+        lead = np.convolve(padded, np.ones(width) / width, mode="valid")
+    return lead
+
+
 def interpolate_knots(time_us, knots, values):
     """The piecewise-linear table of the model, held at its end values outside the knots."""
     return np.interp(time_us, knots, values)
 
 
-def offset_knots(time_us, deviations, count=OFFSET_KNOTS, band=FOLLOW_BAND):
-    """Knot times (us after EN) and values of a table shared by every deviation curve.
+def follow_start(deviations, band=FOLLOW_BAND):
+    """First sample from which every deviation curve stays inside the band.
 
-    The table starts where the last curve enters the band for good, since before that OUT
-    is still slewing and the model's own slew and bandwidth describe it. Knots are added
-    one at a time where the table is furthest from any curve. Returns the times, the values
-    of each curve and the largest difference between table and curves.
+    Before it OUT is still slewing, which the model's own slew and bandwidth describe.
+    """
+    start = 0
+    for curve in deviations:
+        outside = np.nonzero(np.abs(np.asarray(curve)) > band)[0]
+        if outside.size and outside[-1] == len(curve) - 1:
+            raise SimulationError("OUT never comes within the band of its final offset")
+        if outside.size:
+            start = max(start, int(outside[-1]) + 1)
+    return start
+
+
+def offset_knots(time_us, deviations, start=0, count=OFFSET_KNOTS):
+    """Knot times (us after EN) and values of a table shared by every curve, from sample start.
+
+    Knots are added one at a time where the table is furthest from any curve. Returns the
+    times, the values of each curve and the largest difference between table and curves.
     """
     time_us = np.asarray(time_us, dtype=float)
     curves = [np.asarray(curve, dtype=float) for curve in deviations]
     if not curves or any(curve.shape != time_us.shape for curve in curves):
         raise SimulationError("deviation curves do not match their time axis")
-    if count < 2 or time_us.size < count:
-        raise SimulationError(f"cannot place {count} knots on {time_us.size} samples")
-    start = 0
-    for curve in curves:
-        outside = np.nonzero(np.abs(curve) > band)[0]
-        if outside.size and outside[-1] == time_us.size - 1:
-            raise SimulationError("OUT never comes within the band of its final offset")
-        if outside.size:
-            start = max(start, outside[-1] + 1)
-    if time_us.size - start < count:
-        raise SimulationError("too few samples after OUT follows SENSE")
+    if count < 2 or time_us.size - start < count:
+        raise SimulationError(f"cannot place {count} knots on {time_us.size - start} samples")
 
     chosen = [start, time_us.size - 1]
     span = slice(start, time_us.size)
