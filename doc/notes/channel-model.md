@@ -8,6 +8,7 @@ models/goldcrest_sense.va is a continuous-time Verilog-A model of the whole chan
 - The bias state steps to 1 at t_on and follows a first-order approach with time constant tau_on, limited to sr_on per microsecond. A second state does the same for the 90 range cells from t_ready (EN_D) with tau_range.
 - The excitation is the number of cells on times the current sunk at IBIAS, times (1 + exc_error + exc_slope V(SENSE)). Each group of cells has its own compliance knee, because the range cells pass a switch and leave well before the others (exc_sweep testbench).
 - The buffer is a transconductor into OUT with a tanh current limit, separate rise and fall limits (sr_rise and sr_fall times c_fit), and a bandwidth that moves from gbw_low at 0.05 V to gbw at 0.3 V on OUT. Its offset and gain error are a line through the buffer error at 0.05 and 0.6 V.
+- While the floating source V_PR of gs_buf settles, the buffer offset moves by a few millivolts. A table of 24 knots over the time since EN adds that movement to the offset, interpolated between its values at 0.05 and 0.6 V on SENSE and held at its end values outside the knots.
 - The comparator is a smooth step at v_threshold, held low until t_ready.
 - IBIAS sinks the reference only while EN is high, and OUT is clamped to VSS in power-down.
 - SENSE couples into the bias line through the comparator, as described below, and carries a pin capacitance c_sense.
@@ -25,6 +26,7 @@ The model testbench (tools/model_bench.py, bench `model` in signoff/goldcrest.to
 | sr_rise, sr_fall | slew | 20 to 80 % of a 0.1 to 0.6 V step into 20 pF |
 | gbw, gbw_low | pm | closed-loop bandwidth from the loop-gain crossing and the DC loop gain at 20 pF, input at 0.3 and 0.05 V |
 | v_offset, gain_error | buferr | OUT minus input at 0.05 and 0.6 V, nominal |
+| off_t1 to off_t24, off_low1 to off_low24, off_high1 to off_high24 | buf_wake | OUT minus SENSE less its final value, with SENSE driven at 0.05 and 0.6 V from power-down, led by the model's own bandwidth and reduced to knots |
 
 The compliance knees, the supply currents (i_quiescent, i_powerdown) and the power-down reset time are typical values and are not refitted at each corner. They do not enter the wake-up.
 
@@ -44,11 +46,45 @@ The testbench then runs the wake testbench twice at each sensor of the wake-up r
 - **fs_hot at 5 kOhm came out 17 % fast.** With OUT at 50 mV the output NMOS is in triode, the loop gain falls to 7 dB and the crossing to 0.13 MHz, so OUT lagged SENSE. The model now takes its bandwidth at 0.05 V from the pm testbench as well.
 - **Least squares dropped the coupling.** The capacitance column, in farads against a share near 0.1, made the coupling column numerically zero. Found by the known-answer test, and the column is now in pF.
 
+## Offset of the floating source at wake
+
+With the floating source V_PR in gs_buf and the buffer extracted (commit 2960b40), model_wake read 39.3 % at ss_cold and 28.3 % at tt in the 10 uA range. The transistor wake at 5 kOhm took 5.20 us at ss_cold and the model 3.16 us.
+
+The cause is the start of V_PR. A copy of the wake testbench at ss_cold, 5 kOhm, with the internal nodes saved, showed PP held near VDD (1.73 V) until about 3 us after EN and then falling to 0.43 V by 7 us, and PN rising slowly to 0.76 V over the same time. VBT, VBN and VBP were settled within 1 us. The buffer offset follows the loop: OUT minus SENSE drifted from -0.5 to -2.6 mV between 3 and 4.4 us after EN and then swung to +1.5 mV with a time constant near 0.3 us, so OUT left its 0.6 mV band long after SENSE had settled. The first release's model holds a fixed offset and has no such term.
+
+A new block testbench (buf_wake, SENSE driven by a source at 0.05 or 0.6 V from power-down, 20 pF on OUT, gear) reads the same movement: at ss_cold its OUT minus SENSE, less the final value, agreed with the 5 kOhm wake within 0.05 mV from 1.5 us after EN on. The model testbench now runs it at both levels and gives the model a table of the deviation over the time since EN:
+
+- The table starts where both the deviation and its led copy (below) stay within 5 mV, because before that OUT is still slewing and the model's own slew and bandwidth describe it.
+- The deviation read on OUT already carries the loop's lag, so it is led by the model's own one-pole time constant (deviation plus 1/(2 pi gbw) times its slope, gbw_low at 0.05 V), then averaged over 50 ns.
+- 24 knots are placed one at a time where the table is furthest from either level. The largest difference is printed as offset_table_err_mv (0.01 to 0.19 mV at the five corners).
+- OpenVAF has no array parameters, so the knots are 72 scalar parameters, and the table stays out of the figures printed to signoff (it is in the card and parameters.json).
+
+Failures met on the way:
+
+- The table without the lead made the model slow at 5 kOhm (5.68 against 5.20 us at ss_cold, 4.89 against 4.42 us at tt, 11.7 % at tt), because the model's buffer filtered a step that the transistor OUT had already passed through its own loop.
+- The slope of the interpolated 10 ns waveform was jagged, and the knot search spent most of its knots there. The 50 ns mean removed it.
+- Led from the first sample inside the band, the table started with values near -115 mV from the end of the slew. The table now waits until the led curve is inside the band too.
+
+model_wake at commit f66841a, `signoff sim signoff/goldcrest.toml model --corner C --at high_range=0,1 -j 2`, gs_buf extracted, the other blocks on the schematic:
+
+| Corner | 10 uA range | At | 100 uA range | At | model_function |
+|---|---|---|---|---|---|
+| tt | 2.67 % | 5 kOhm | 2.14 % | 6 kOhm | 1, 1 |
+| ss_cold | 10.92 % | 60 kOhm | 3.16 % | 6 kOhm | 1, 1 |
+| ff_hot | 9.21 % | 60 kOhm | 0.76 % | 6 kOhm | 1, 1 |
+| fs_hot | 11.69 % | 60 kOhm | 3.82 % | 500 Ohm | 1, 1 |
+| sf_cold | 8.49 % | 5 kOhm | 5.07 % | 6 kOhm | 1, 1 |
+
+The turn-on fit converged at every corner in these runs, including tt in the 100 uA range, where it had stopped at its evaluation limit on the schematic. The fit itself was not changed, so it may still stop on a waveform that moves by a few ns.
+
+The largest differences are now at 60 kOhm, where the model is fast by 7 to 12 %. There the model's buffer lags SENSE far more than the transistors while SENSE rises (at ff_hot, 2 us after EN, 89 mV against 13 mV), so OUT misses the small overshoot (+0.7 mV) by which the transistor wake leaves its band last. The buffer of the model is linear up to its tanh limit, while the class-AB output of gs_buf gives more current as the error grows: on the turn_on ramp at ff_hot (0.4 V/us, bias settled) the transistor OUT lagged by 68 mV, where the model's bandwidth gives about 124 mV. Early in the wake the transistor lag is smaller still, which points at the unsettled V_PR again. Neither was modelled.
+
 ## Results
 
 | Run | Worst wake_err_pct | At |
 |---|---|---|
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C (commit d7a4445) | 8.4 % | -40 C, 10 uA range |
 | CI, five corners, both ranges (commit 872e243) | 8.6 % | ss_cold, 10 uA range |
+| model testbench, five corners, both ranges, with V_PR and the offset table (commit f66841a) | 11.7 % | fs_hot, 10 uA range, 60 kOhm |
 
-The model is slower than the transistors at nearly every point, by 1 to 9 %. Per corner figures and the typical parameters are in the datasheet.
+In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR it is fast at 60 kOhm (see above). Per corner figures and the typical parameters are in the datasheet.
