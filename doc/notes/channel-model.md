@@ -77,7 +77,9 @@ model_wake at commit f66841a, `signoff sim signoff/goldcrest.toml model --corner
 
 The turn-on fit converged at every corner in these runs, including tt in the 100 uA range, where it had stopped at its evaluation limit on the schematic. The fit itself was not changed, so it may still stop on a waveform that moves by a few ns.
 
-The largest differences are now at 60 kOhm, where the model is fast by 7 to 12 %. There the model's buffer lags SENSE far more than the transistors while SENSE rises (at ff_hot, 2 us after EN, 89 mV against 13 mV), so OUT misses the small overshoot (+0.7 mV) by which the transistor wake leaves its band last. The buffer of the model is linear up to its tanh limit, while the class-AB output of gs_buf gives more current as the error grows: on the turn_on ramp at ff_hot (0.4 V/us, bias settled) the transistor OUT lagged by 68 mV, where the model's bandwidth gives about 124 mV. Early in the wake the transistor lag is smaller still, which points at the unsettled V_PR again. Neither was modelled.
+The largest differences are now at 60 kOhm, where the model is fast by 7 to 12 %. There the model's buffer lags SENSE far more than the transistors while SENSE rises (at ff_hot, 2 us after EN, 89 mV against 13 mV), so OUT misses the small overshoot (+0.7 mV) by which the transistor wake leaves its band last. The buffer of the model is linear up to its tanh limit, while the class-AB output of gs_buf gives more current as the error grows: on the turn_on ramp at ff_hot (0.4 V/us, bias settled) the transistor OUT lagged by 68 mV, where the model's bandwidth gives about 124 mV. Early in the wake the transistor lag is smaller still, which points at the unsettled V_PR again.
+
+We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) / i_limit), with v_ab taken from that ramp (32.5 mV at ff_hot). At ff_hot the 60 kOhm wake of the model came out 3.88 us against 4.32 us, 10.3 % against 9.2 % without it, so it was not kept.
 
 ## Results
 
