@@ -79,7 +79,7 @@ The turn-on fit converged at every corner in these runs, including tt in the 100
 
 The largest differences are now at 60 kOhm, where the model is fast by 7 to 12 %. There the model's buffer lags SENSE far more than the transistors while SENSE rises (at ff_hot, 2 us after EN, 89 mV against 13 mV), so OUT misses the small overshoot (+0.7 mV) by which the transistor wake leaves its band last. The buffer of the model is linear up to its tanh limit, while the class-AB output of gs_buf gives more current as the error grows: on the turn_on ramp at ff_hot (0.4 V/us, bias settled) the transistor OUT lagged by 68 mV, where the model's bandwidth gives about 124 mV. Early in the wake the transistor lag is smaller still, which points at the unsettled V_PR again.
 
-We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) / i_limit), with v_ab taken from that ramp (32.5 mV at ff_hot). At ff_hot the 60 kOhm wake of the model came out 3.88 us against 4.32 us, 10.3 % against 9.2 % without it, so it was not kept.
+We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) / i_limit), with v_ab taken from that ramp (32.5 mV at ff_hot). At ff_hot the 60 kOhm wake of the model came out 3.88 us against 4.32 us, 10.3 % against 9.2 % without it, so it was not kept. The lag that remains late in the wake is small-signal. At fs_hot, 3 us after EN at 60 kOhm, the model lagged SENSE by 41 mV and decayed with about the 0.37 us that the pm testbench gives (0.43 MHz), while the transistor OUT lagged by 3 mV, of which about 0.3 mV is the V_PR offset. The transistor loop is several times faster in the wake than settled, which fits a larger output-stage current while PP and PN are away from their final levels. A model term for it would need a block run that reads the loop's speed over the time since EN, for example a small SENSE step repeated in the buf_wake testbench. It was not built.
 
 ## Results
 
