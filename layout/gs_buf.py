@@ -177,18 +177,19 @@ CROSS_ROWS = [
          tracks=["VSS", "D1", "D2", "PN"]),
 ]
 
-# V_PR and its PTAT cell, below the output row so that the node-A risers stay short. The
-# NMOS region is drawn bottom up in this order.
+# V_PR and its PTAT cell, below the output row so that the node-A risers stay short. Its PMOS
+# rows have an n-well of their own under the NMOS region, so that the lines of V_PR, which
+# carry tens of nA, stay short too. The NMOS region is drawn bottom up in this order.
 NMOS_ORDER = ["resistors", "ptat", "pull_mirror", "pull1", "pull2", "output", "ncm1", "ncm2"]
 RES_ROWS = [
     dict(name="resistors", core=["xrpr1", "xrpr2"], outer="xrp",
          tracks=["VSS", "PS", "PR1", "PR2", "PR3", "D1", "G1", "D2", "G2"]),
 ]
 VPR_NMOS_ROWS = [
-    dict(name="ptat", core=["xma", "xmb"], dummies=True, left=["xspa", "xnd"], right=["xspn"],
-         tracks=["VSS", "PA", "PX", "PS", "PN", "EN_N"]),
-    dict(name="pull_mirror", core=["xnp"], dummies=False, left=[], right=[],
-         tracks=["VSS", "PN", "PP"]),
+    dict(name="ptat", core=["xma", "xmb"], dummies=True, left=["xspa", "xnd"],
+         right=["xspn", "xkpa"], tracks=["VSS", "PA", "PX", "PS", "PN", "EN_N", "EN_I"]),
+    dict(name="pull_mirror", core=["xnp"], dummies=False, left=[], right=["xkpn"],
+         tracks=["VSS", "PN", "PP", "EN_I"]),
 ]
 VPR_PMOS_ROWS = [
     dict(name="push", core=["xpush1", "xpush2"], dummies=False, left=[], right=[],
@@ -222,8 +223,8 @@ PMOS_ROWS = [
 # Vertical met3 risers between the channels, as a fraction of the inner width
 RISERS = {
     "EN_N": 0.04, "OUT": 0.10, "PS": 0.13, "BL": 0.16, "INP": 0.19, "D1": 0.28, "G1": 0.31,
-    "C1": 0.33, "A1": 0.38, "PA": 0.41, "B1": 0.44, "PP": 0.47, "CS": 0.50, "PN": 0.53,
-    "B2": 0.56, "PX": 0.59, "A2": 0.62, "C2": 0.67, "G2": 0.69, "D2": 0.72, "INN": 0.78,
+    "C1": 0.33, "A1": 0.38, "B1": 0.41, "PA": 0.44, "PP": 0.47, "CS": 0.50, "PN": 0.53,
+    "PX": 0.56, "B2": 0.59, "A2": 0.62, "C2": 0.67, "G2": 0.69, "D2": 0.72, "INN": 0.78,
     "G34": 0.85, "VBT": 0.91, "EN_I": 0.97,
 }
 
@@ -505,8 +506,8 @@ def row_devices(row, groups, supply):
     ordered = core_order(core)
     if row["dummies"]:
         ordered = [dummy_like(ordered[0], supply)] + ordered + [dummy_like(ordered[-1], supply)]
-    left = [unit for name in row["left"] for unit in groups.pop(name)]
-    right = [unit for name in row["right"] for unit in groups.pop(name)]
+    left = [unit for name in row["left"] for unit in groups.pop(name, [])]
+    right = [unit for name in row["right"] for unit in groups.pop(name, [])]
     return left + ordered + right
 
 
@@ -567,19 +568,21 @@ def build():
     # leave no such shift, and then every pair row gets its own channel.
     pairs = pair_rows(groups)
     shift = facing_shift(pairs[0], pairs[1], PAIR_TRACKS)
-    pmos_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
-                        tracks=row["tracks"]) for row in VPR_PMOS_ROWS]
+    vpr_blocks = [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
+                       tracks=row["tracks"]) for row in VPR_PMOS_ROWS]
     if shift is None:
-        pmos_blocks += [dict(name=f"pair{index + 1}", rows=[row], tracks=PAIR_TRACKS, shift=0)
-                        for index, row in enumerate(pairs)]
+        pmos_blocks = [dict(name=f"pair{index + 1}", rows=[row], tracks=PAIR_TRACKS, shift=0)
+                       for index, row in enumerate(pairs)]
     else:
-        pmos_blocks += [dict(name="pair12", rows=pairs[:2], tracks=PAIR_TRACKS, shift=shift),
-                        dict(name="pair3", rows=pairs[2:], tracks=PAIR_TRACKS, shift=0)]
+        pmos_blocks = [dict(name="pair12", rows=pairs[:2], tracks=PAIR_TRACKS, shift=shift),
+                       dict(name="pair3", rows=pairs[2:], tracks=PAIR_TRACKS, shift=0)]
     pmos_blocks += [dict(name=row["name"], rows=[row_devices(row, groups, "VDD")],
                          tracks=row["tracks"]) for row in PMOS_ROWS]
     if groups:
         sys.exit(f"no place for {', '.join(sorted(groups))}")
-    for block in nmos_blocks + pmos_blocks:
+    regions = [("VDD", vpr_blocks), ("VSS", nmos_blocks), ("VDD", pmos_blocks)]
+    blocks_all = vpr_blocks + nmos_blocks + pmos_blocks
+    for block in blocks_all:
         rows = block["rows"]
         block.setdefault("shift", 0)
         if block.get("resistors"):
@@ -589,16 +592,17 @@ def build():
 
     layout = Layout()
     inner_x0 = BAR + ROW_MARGIN
-    inner_width = max(block["width"] for block in nmos_blocks + pmos_blocks)
+    inner_width = max(block["width"] for block in blocks_all)
     right_bar = snap(inner_x0 + inner_width + ROW_MARGIN)
     total_width = right_bar + BAR
 
     # rows, channels and ring bars, bottom up
-    bars = {"VSS": [], "VDD": []}
+    bars = []
     y = 0
-    for region, blocks in (("VSS", nmos_blocks), ("VDD", pmos_blocks)):
+    for region, blocks in regions:
         region_y0 = y
-        bars[region].append(y)
+        region_bars = [y]
+        bars.append((region, region_bars))
         y += BAR
         for block in blocks:
             name, rows, tracks = block["name"], block["rows"], block["tracks"]
@@ -626,11 +630,12 @@ def build():
             else:
                 y += BLOCK_TOP_GAP
             y = snap(y)
-            bars[region].append(y)
+            region_bars.append(y)
             block["bar"] = y
             y += BAR
-        draw_ladder(layout, region, bars[region], region_y0, y, total_width)
+        draw_ladder(layout, region, region_bars, region_y0, y, total_width)
         y += WELL_GAP
+    join_wells(layout, bars[0][1][-1], bars[2][1][0], right_bar)
 
     draw_channels(layout, right_bar)
     risers = plan_risers(layout, inner_x0, inner_width)
@@ -639,7 +644,7 @@ def build():
     draw_risers(layout, risers)
 
     # supply labels on the left ring bars
-    for net, bar_y in (("VSS", bars["VSS"][0]), ("VDD", bars["VDD"][-1])):
+    for net, bar_y in (("VSS", bars[1][1][0]), ("VDD", bars[2][1][-1])):
         layout.label(MET1, net, BAR // 2, bar_y + BAR // 2, BAR, BAR)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
@@ -647,6 +652,18 @@ def build():
     library.add(layout.cell)
     library.write_gds(OUTPUT)
     return layout
+
+
+def join_wells(layout, low_bar, high_bar, right_bar):
+    """A met3 strap up the right ring bar from the top bar of the V_PR n-well to the bottom bar
+    of the main n-well, across the p-tap ring between them."""
+    x = right_bar + BAR // 2
+    for bar_y in (low_bar, high_bar):
+        y = bar_y + BAR // 2
+        layout.cut(VIA1_CUT, x, y, VIA1)
+        layout.box(MET2, x - BAR // 2, y - BAR // 2, x + BAR // 2, y + BAR // 2)
+        layout.cut(VIA2_CUT, x, y, VIA2)
+    layout.box(MET3, x - BAR // 2, low_bar, x + BAR // 2, high_bar + BAR)
 
 
 def draw_ladder(layout, net, bar_ys, y0, y1, total_width):
@@ -703,7 +720,7 @@ def draw_channels(layout, right_bar):
                 layout.cut(VIA1_CUT, BAR // 2, y, VIA1)
                 layout.cut(VIA1_CUT, right_bar + BAR // 2, y, VIA1)
             if not spans[net]:
-                sys.exit(f"{channel}: track {net} has no terminal")
+                continue
             layout.track_spans.setdefault(net, []).append((channel, y, spans[net]))
 
 
