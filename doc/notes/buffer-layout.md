@@ -10,30 +10,43 @@ The script reads every device of spice/gs_buf.spice with its nets, W and L, and 
 
 ## Floorplan
 
-The core is 50.0 by 88.3 um, and signoff gives its area as 4414 um2. NMOS rows are at the bottom and PMOS rows above them, with each row followed by its own wiring channel. The two MIM capacitors stand above the pair rows, over the tail row.
+The core is 44.2 by 175.9 um (signoff gives 7692 um2). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
 
 | Region | Row, bottom up | Devices, left to right |
 |---|---|---|
-| p-substrate | output | MBN, MBA, MBB, SBL, then M5/M6 interdigitated with a dummy at each end, then MC6, SOUT, SCS |
-| p-substrate | left | M9B, M9A, M7, M11A, M11B interdigitated with a dummy at each end, then SA1, SD1 |
-| p-substrate | right | SD2, SA2, then M10B, M10A, M8, M12A, M12B as in the left row, then DA2 |
+| n-well (V_PR) | push | PUSH1, PUSH2 |
+| n-well (V_PR) | ptat_diode | PD, MFC |
+| n-well (V_PR) | ptat_mirror | MF, MPA, MPB, MPC, then SPX, SPP |
+| p-substrate | resistors | R_P units 1 and 2, R_PR1, R_PR2, R_P units 3 and 4, each as six strips in series |
+| p-substrate | ptat | SPA, ND, then MB/MA/MB with a dummy at each end, then SPN, KPA |
+| p-substrate | pull_mirror | NP, then KPN |
+| p-substrate | pull1, pull2 | PULL1 and PULL2, cross-coupled (below) |
+| p-substrate | output | MBN, MBA, MBB, SBL, then M5/M6 interdigitated with a dummy at each end, then DA2, MC6, SOUT, SCS |
+| p-substrate | ncm1, ncm2 | both NL-NCM halves, cross-coupled (below) |
 | n-well | pair, rows 1 and 2 | split pair, two rows facing one channel |
 | n-well | pair, row 3 | split pair |
 | n-well | tail | six MT units, then MTS |
 | met3 and capm, over the tail row | MIM | CC1, CS riser, CD2 |
 | n-well | mirror | M3/M4 interdigitated with a dummy at each end, then MBP, SG |
 
-Interdigitated rows are mirror-symmetric. Half of each group's units are spread evenly over the left half of the row, and the right half is the mirror image, so every group has its centroid at the row centre. A group with an odd count puts one unit in the middle. In the left row this gives the pattern below (a = M11A, b = M11B, 7 = M7, 9 = M9A, d = M9B diode, x = dummy), and the right row is the same with M12A, M12B, M8, M10A and M10B.
+Interdigitated rows are mirror-symmetric. Half of each group's units are spread evenly over the left half of the row, and the right half is the mirror image, so every group has its centroid at the row centre. A group with an odd count puts one unit in the middle.
+
+### Cross-coupled NL-NCM rows
+
+In the first release the left half (M9B, M9A, M7, M11A, M11B) had a row of its own and the right half another, so M7 and M8, M9 and M10, and M11 and M12 shared no centroid and a gradient across the rows became offset (design review, DR27). Now each of the two rows holds half of every group of both halves, the left half on one side and the right half on the other, and the second row swaps the sides. Read with 7 = M7, 9a = M9A, 9b = M9B, 11a and 11b = M11A and M11B (the right half likewise with 8, 10 and 12) and x = dummy:
 
 ```
-x a b a b d 9 7 a b a b | b a b a 7 9 d b a b a x
+SD1 x 11a 11b 9b 9a 7 11b 11a | 12a 12b 8 10a 10b 12b 12a x SD2
+SA2 x 12a 12b 10b 10a 8 12b 12a | 11a 11b 7 9a 9b 11b 11a x SA1
 ```
 
-M3 and M4 have three units each, so both odd units go to the middle of their row and their centroids lie a third of a unit pitch apart. No order of three and three units in one row does better.
+Every left device and its right twin therefore have their centroid at the middle of the two rows. The clamps at the row ends are all of one size, so both rows have the same width and the same centre. The two pull copies of V_PR (two units each) are drawn in the same way in the rows pull1 and pull2, without dummies.
 
-Neighbouring units share a source or drain diffusion wherever the nets and the widths allow, and each device is flipped as needed to get the most shared diffusions in the row. In the left and right rows every M11 drain on node A is shared by two units. Dummies have gate, source and drain on VSS (VDD in the n-well), so LVS drops them.
+### V_PR
 
-Every PMOS device is in one n-well. The PMOS rows are covered by lvtn for pfet_01v8_lvt.
+The V_PR devices sit below the output row so that the node-A risers do not cross them. Their PMOS rows have an n-well of their own at the bottom of the core, next to their NMOS rows, because the lines of V_PR carry tens of nA and their wiring slows the start ("Start of V_PR at wake"). A met3 strap up the right ring bar joins the ring of that n-well to the ring of the main n-well. The long V_PR devices (0.42/15 and 0.42/20) are drawn like every other device, with the gate across the row, so they take three PMOS rows and three NMOS rows.
+
+Each res_high_po is drawn as straight strips of the kit's 0.35 um resistor (poly with a 2.08 um head at each end, a 0.19 by 2 um licon slot in each head, li1 over the heads, psdm, npc and one rpm over the whole row). A resistor longer than 40 um becomes an even number of equal strips, joined by li1 at alternate ends, so that both terminals come out at the top. LVS adds series strips back into one device, and signoff accepts the extracted sky130_fd_pr__res_high_po_0p35 against the schematic's res_high_po of w = 0.35. The row starts 0.75 um above the ring bar to keep psdm.1 to the ring's own psdm.
 
 ### Split pair
 
@@ -70,22 +83,29 @@ Node A needed the most care (next section). A1 and A2 have the lowest track in t
 Both MIM bottom plates are OUT, so they form one met3 shape. Each plate encloses its capm by 0.14 um, a 1 um bar joins their tops above the end of the CS riser, and a 0.6 um strap runs up over the mirror row to a via2 on the OUT track of the mirror channel. Each top plate has one via3 at its bottom edge and drops in met4 to its net. One via is enough for a capacitor, and it keeps met4 off the capm, which Magic would extract as coupling to the bottom plate.
 
 - D2 lands on the top of its own riser, on a via3 stacked over the via2 of the pair-3 channel. It gains 2.7 um of met4, which crosses the CS, INP and INN tracks of that channel.
-- C1 has no riser, so its met4 runs 39.7 um down between the D1 and A1 risers to a via3 and via2 on the C1 track of the left channel. The 167 fF of CC1 itself sits on C1, so this wire matters little.
+- C1 now spans both NL-NCM rows and has a riser, so its met4 drops onto the top of that riser. The 167 fF of CC1 itself sits on C1, so this wire matters little.
 
 ## Extracted capacitance
 
 The wiring capacitance below is the sum of every capacitor that Magic extracts on the node (to the substrate, the supplies and other nets). It comes from the extraction of the whole `signoff run signoff/gs_buf.toml` described under Results. Device capacitance (gates and junctions) is in the models and not in this table.
 
-| Node | Extracted wiring | Schematic estimate | Largest parts |
+| Node | First release | Redrawn with V_PR | Largest parts now |
 |---|---|---|---|
-| A1 | 36.5 fF | 10 fF | VSS 11.8, VDD 5.6, D1 5.0 |
-| A2 | 41.0 fF | 10 fF | VSS 13.9, VDD 5.6, D2 4.8 |
-| D1 | 48.6 fF | none | VSS 15.9, C1 8.5, A1 5.0 |
-| D2 | 49.6 fF | none | VSS 15.9, C2 8.2, A2 4.8 |
-| G34 | 33.6 fF | none | VDD 14.5, OUT 7.0, VSS 4.2 |
-| CS | 38.2 fF | none | INP 7.7, VDD 6.1, D2 3.9 |
-| OUT | 46.9 fF | 30 fF | VDD 10.3, VSS 8.9, EN_N 7.8 |
-| C1 | 26.6 fF | none | D1 8.5, B1 7.8, VSS 6.1 |
+| A1 | 36.5 fF | 36.0 fF | VSS 10.7, VDD 5.5, G1 2.3 |
+| A2 | 41.0 fF | 43.5 fF | VSS 12.5, VDD 5.7, G2 3.5 |
+| D1 | 48.6 fF | 48.9 fF | VSS 14.4, G1 6.7, D2 5.7 |
+| D2 | 49.6 fF | 49.9 fF | VSS 11.5, G2 6.5, D1 5.7 |
+| G1 | (D1) | 39.8 fF | VSS 9.7, D1 6.7, C1 4.6 |
+| G2 | (D2) | 42.6 fF | VSS 10.3, D2 6.5, C2 4.6 |
+| G34 | 33.6 fF | 35.1 fF | VDD 14.0, OUT 7.0, VBT 2.9 |
+| CS | 38.2 fF | 40.5 fF | INP 7.7, VDD 6.1, D2 3.3 |
+| OUT | 46.9 fF | 48.5 fF | VDD 9.7, VSS 9.5, EN_N 8.5 |
+| C1 | 26.6 fF | 22.7 fF | VSS 5.8, G1 4.6, C2 3.4 |
+| PN | | 61.4 fF | VSS 32.9, PP 6.3, PX 5.5 |
+| PP | | 37.6 fF | VDD 17.5, PN 6.3, VSS 5.7 |
+| PS | | 14.8 fF | VSS 4.7, PN 2.7, PA 2.1 |
+
+The redrawn column comes from `signoff extract signoff/goldcrest.toml gs_buf` on commit 1a87b23, the first from the first release's run. In the first release the M11 and M12 gates were D1 and D2 themselves. A2 carries 7 fF more than A1, mostly the ceiling diode DA2 and its wiring in the output row and the E6 track beside it. The first drawing of the cross-coupled rows put the PA and PX risers beside the A1 and A2 risers, which added 3.8 fF to each node; the B1 and B2 risers now stand there instead, because B1 and B2 are low-impedance nodes and their risers are short.
 
 The MIM capacitance itself is a device (two sky130_fd_pr__cap_mim_m3_1 in the extracted netlist) and is not in the table. The node-A wiring is about four times its 10 fF estimate. A1 lost 4.7 fF with DA1, while A2, which kept its diode, is unchanged. OUT carries 14 fF more than on the earlier layout, from the plates, the bar and the strap, mostly to VDD and to G34 under the strap. Each shared M11 and M12 drain gives its two devices 1.11 um2 and 6.37 um of junction each, against 1.74 um2 and 12.58 um in the schematic, which pays back part of the wiring.
 
