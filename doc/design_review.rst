@@ -7,7 +7,7 @@ A later reading of the first landing, against its netlists and its signed-off ru
 
 The signed-off first release and the plan of the second release were read once more, the release as a designer reads a finished block and the plan by a reviewer who had only the specification, the plan and the as-built project. That reading found DR26 to DR31, each fixed or recorded as below.
 
-The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit 872e243, and names the rows that are still open. The circuits are those of commit 6335ee0, whose run gave the same figures. From that commit on, gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics.
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit eb594a3, and names the rows that are still open. gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics. Results of DR1 to DR25 that name figures give those of the first release (commit 872e243) where the rows have not moved past them.
 
 .. list-table::
    :header-rows: 1
@@ -174,34 +174,34 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - minor, functional
      - EN enters through a node with a fast pull-up and a slow release and a Schmitt trigger, so any pulse that moves a clamp holds EN_N high long enough to empty the EN_D ramp and the start timer, and the same node pulls EN_D low first. The EN_D ramp went to five times the VTH filter, which exposed a break-before-make range select in gs_exc (now make-before-break), and the start of V_PR was sped up by a kick from EN_I. An EN-low pulse of 10 ns or more restarts the wake at every corner, and 4 ns or less never does (datasheet).
      - en_pulse_restart (project row, 5 and 50 ns pulses at every corner); open_valid, open_valid_time; wake_overshoot_100u
-     - @@R26@@
+     - en_pulse_restart missed at the cold corners with V_PR (0.89 us at sf_cold and 0.29 us at ss_cold for 50 ns, 0 elsewhere) and pending with three attempts; open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
    * - DR27
      - The left and right NL-NCM halves had a row each, so M7 and M8, M9 and M10, and M11 and M12 shared no centroid and a gradient across the rows became offset.
      - minor
      - Two cross-coupled rows, each holding half of both halves with the sides swapped in the second row (design note "gs_buf layout"). The pull copies of V_PR are drawn the same way.
      - buffer_error and buffer_error_sweep on the redrawn, extracted buffer
-     - @@R27@@
+     - met on the redrawn buffer (buffer_error -9.25 mV at fs_hot, 0.6 V; sweeps 6.91 and -9.70 mV)
    * - DR28
      - A flat V_DS7 in millivolts fails the phase margin hot or the rise slew cold with the present buffer (ideal V_PR at x = 4: 56.3 deg at ff_hot with 37.1 mV, 1.80 V/us at ss_cold with 45.1 mV).
      - blocks phase_margin or slew_rise if built as first planned
      - V_PR is 0.8 PTAT and 0.2 constant, which holds V_DS7 near 1.63 thermal voltages with x = 2. Three recorded attempts with a larger constant part lost the phase margin at ff_hot (62.2, 45.7 and 31.0 deg) and left the resistor corners outside a 10 % band (design note "gs_buf floating source V_PR"). The start of the loop without V_PR was checked, and a planted fault without the PTAT part is caught by vds7_vt.
      - vds7_flat (project row, pending), vds7_vt (project row, one to two thermal voltages, every corner); phase_margin and slew_rise at every corner; the fault vpr_ptat_missing
-     - @@R28@@
+     - vds7_vt met (1.62 to 1.66); vds7_flat missed (32.5 to 51.2 mV) and pending; phase_margin 66.9 deg and slew_rise 2.34 V/us met; the fault is caught at every corner
    * - DR29
      - A filter on VBN with a fast-start bypass leaves a tail with the filter's own time constant, and the wake testbench, which took its final value from the last microsecond and allowed 0.2 mV of drift, would pass about 5 mV of it.
      - risks wake_10u and wake_100u; a testbench blind spot
      - The wake testbench checks its final OUT and SENSE against the enabled operating point and prints no wake time beyond 0.1 mV. No noise filter was built, and the noise stretch row keeps this analysis as its pending reason. The fast start of gs_bias was checked to leave VBN within 0.001 mV of its old value.
      - wake_10u and wake_100u at every corner (out_op_mv and sense_op_mv printed)
-     - @@R29@@
+     - met (wake_10u worst 5.27 us, wake_100u worst 17.9 us, both differences under 0.001 mV)
    * - DR30
      - Moving buferr to an operating point would hide the limit cycles that only its transient from power-down caught.
      - risks buffer_error
      - buferr keeps its transient from power-down in every sample, shortened to 16 us with a ripple check. exc and comp, which hold no state, take their mismatch rows from the enabled operating point and a DC sweep, and their wake-up figures moved to the single-run testbenches exc_wake and comp_wake.
      - buffer_error with 30 samples at every corner; the CI time
-     - @@R30@@
+     - met (buffer_error at every corner); CI took 14.1 minutes on 8 cores, above the 12 minutes aimed at
    * - DR31
      - The V_PR budgets were low: R_PR near 150 kOhm adds about 15 uVrms at OUT, a weak push copy 14 to 25 uVrms more, and the two halves draw about 0.76 uA.
      - minor
      - R_PR is 115 kOhm, the push and pull copies are long devices in strong inversion (0.42/20 and 0.42/15), and the extra current is budgeted at 1.5 uA.
      - noise (reported); power_enabled
-     - @@R31@@
+     - noise 122 uVrms at ff_hot (121 before V_PR); power_enabled 30.5 uW, about 1.0 uA more than the first release

@@ -1,6 +1,6 @@
 # goldcrest-sense: battery-thermistor front end
 
-goldcrest-sense is a duty-cycled resistive-sensor front end for SKY130 (sky130A, 1.8 V devices). When EN rises it excites the sensor with 10 or 100 times a 1 uA reference, buffers the sensor voltage into the 20 pF sampling capacitor of a housekeeping ADC, and flags an open sensor. OUT holds within 0.6 mV of its final value within 10 us in the 10 uA range. Between samples the channel draws under 60 nA.
+goldcrest-sense is a duty-cycled resistive-sensor front end for SKY130 (sky130A, 1.8 V devices). When EN rises it excites the sensor with 10 or 100 times a 1 uA reference, buffers the sensor voltage into the 20 pF sampling capacitor of a housekeeping ADC, and flags an open sensor. OUT holds within 0.6 mV of its final value within 10 us in the 10 uA range. Between samples the channel draws under 70 nA.
 
 The buffer is a single-stage class-AB OTA on a non-linear nested current mirror, after "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors". Its core is drawn and every figure below that involves it comes from its extracted layout.
 
@@ -17,9 +17,9 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 
 | Block | Function |
 |---|---|
-| gs_bias | reference switch and NMOS diode (VBN), 1:5 copy into a 5-unit PMOS diode (VBP), buffer tail line (VBT), open-sensor threshold (VTH), EN buffers, the EN_D delay and the power-down clamps |
-| gs_exc | 100 cascoded PMOS unit cells of 1 uA; 10 always on, 90 switched by RANGE and joined to SENSE when EN_D rises |
-| gs_buf | NL-NCM class-AB unity-gain buffer with a split 2:1 PMOS pair, drawn (50.0 by 88.3 um) |
+| gs_bias | EN input with a restart stretch, reference switch and NMOS diode (VBN) with a fast start, 1:5 copy into a 5-unit PMOS diode (VBP), buffer tail line (VBT), open-sensor threshold (VTH), the EN_D delay and the power-down clamps |
+| gs_exc | 100 cascoded PMOS unit cells of 1 uA; 10 always on, 90 switched by RANGE and joined to SENSE through a make-before-break select when EN_D rises |
+| gs_buf | NL-NCM class-AB unity-gain buffer with a split 2:1 PMOS pair and the floating source V_PR in both translinear loops, drawn (43.5 by 165.4 um) |
 | gs_comp | five-transistor comparator of SENSE against VTH, with an output gate held by EN_D |
 
 ## Pins
@@ -48,43 +48,47 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit 872e243 (2026-12-25, 26.0 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
+Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit eb594a3 (2026-12-25, 14.1 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 4.84 us | 5.57 us | fs_hot, 5 kOhm | layout |
-| Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.9 us | 18.6 us | fs_hot, 6 kOhm | layout |
-| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -10.0 mV | -11.1 mV | fs_hot, 0.6 V | layout |
-| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -10.0 to 8.48 mV | -11.6 mV | fs_hot | layout |
-| Excitation against 10 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 2.00 % | -2.47 % | sf_cold, 0.6 V | schematic |
-| Excitation against 100 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.92 % | -2.26 % | sf_cold, 0.6 V | schematic |
+| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 4.75 us | 5.27 us | fs_hot, 5 kOhm | layout |
+| Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.1 us | 17.9 us | fs_hot, 6 kOhm | layout |
+| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -7.95 mV | -9.25 mV | fs_hot, 0.6 V | layout |
+| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -7.95 to 6.91 mV | -9.70 mV | fs_hot | layout |
+| Excitation against 10 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.94 % | -2.53 % | sf_cold, 0.6 V | schematic |
+| Excitation against 100 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.70 % | -2.24 % | sf_cold, 0.6 V | schematic |
 | Excitation compliance, 1 % below its value at 0.3 V, 10 uA range | | reported | 1.33 V | 1.08 V | fs_hot | schematic |
 | Excitation compliance, 100 uA range | | reported | 0.90 V | 0.71 V | ss_cold | schematic |
-| Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 69.0 deg | 67.0 deg | ff_hot, 5 pF, 0.6 V | layout |
+| Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 68.9 deg | 66.9 deg | ff_hot, 5 pF, 0.6 V | layout |
 | Buffer loop gain at 10 Hz | 20 pF, input 0.05 V | reported | 18.6 dB | 7.1 dB | fs_hot | layout |
-| Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.04 V/us | 2.35 V/us | ss_cold | layout |
-| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.94 V/us | 2.61 V/us | fs_hot | layout |
-| Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 28 and 74 mV | 68 and 78 mV | fs_hot and sf_cold | layout |
-| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 53.7 and 50.6 dB | 53.4 and 50.6 dB | ff_hot and tt | layout |
-| Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 28.7 uW | (tt only) | | layout |
-| Enabled supply power, sensor open | both wakes | at most 44 uW | 20.0 uW | 22.2 uW | ff_hot | layout |
-| Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.59 nA | 57.2 nA | fs_hot, 1.98 V | layout |
-| Open-sensor threshold | mismatch | 0.8 to 1.0 V | 0.894 to 0.914 V | 0.952 V | fs_hot | schematic |
-| EN to EN_D, after which OPEN is valid | | at most 6 us | 3.97 us | 4.45 us | fs_hot | schematic |
-| EN_D margin after VTH has settled | | at least 0 us | 0.90 us | 0.52 us | sf_cold | schematic |
+| Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.12 V/us | 2.34 V/us | ss_cold | layout |
+| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.94 V/us | 2.70 V/us | fs_hot | layout |
+| Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 20 and 76 mV | 82 and 81 mV | fs_hot and sf_cold | layout |
+| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 51.1 dB | 54.6 and 50.1 dB | ff_hot and fs_hot | layout |
+| Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 30.5 uW | (tt only) | | layout |
+| Enabled supply power, sensor open | both wakes | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot | layout |
+| Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.64 nA | 62.4 nA | fs_hot, 1.98 V | layout |
+| Open-sensor threshold | mismatch | 0.8 to 1.0 V | 0.894 to 0.913 V | 0.952 V | fs_hot | schematic |
+| EN to EN_D, after which OPEN is valid | | at most 6 us | 4.71 us | 5.56 us | fs_hot | schematic |
+| EN_D margin after VTH has settled | | at least 0 us | 2.65 us | 1.72 us | sf_cold | schematic |
+| EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse | 10 uA range, 60 kOhm | 0 us | 0 us | 0.89 us, missed | sf_cold, 50 ns | layout |
 | IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
 | Whole sequence: wake, read, open sensor, power-down | 30 kOhm and 3 kOhm | func_ok = 1 | 1 | 1 at every corner | | layout |
-| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 4.8 % and 3.3 % | 8.6 % | ss_cold, 10 uA range | model and layout |
+| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 4.0 % and 2.3 % | 11.6 % | ss_cold, 10 uA range | model and layout |
 | Model through the function testbench | each corner's fit, both ranges | reported | 1 | 1 at every corner | | model |
-| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 4.84 us | 5.57 us, missed | fs_hot, 5 kOhm | layout |
-| Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 118 uVrms | 121 uVrms, missed | ff_hot | layout |
-| V_DS7 of the NL-NCM | | reported | 42.5 mV | 33.5 to 52.0 mV | ss_cold to fs_hot | layout |
+| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 4.75 us | 5.27 us, missed | fs_hot, 5 kOhm | layout |
+| Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 119 uVrms | 122 uVrms, missed | ff_hot | layout |
+| V_DS7 of the NL-NCM | | reported | 42.2 mV | 32.5 to 51.2 mV | sf_cold to fs_hot | layout |
+| V_DS7 in thermal voltages | | 1 to 2 | 1.63 | 1.62 to 1.66 | sf_cold to fs_hot | layout |
 
-The two stretch rows are missed. The wake-up in the 10 uA range is held by the settling of VBP and the excitation (about 3 us alone), and the noise by the reference diode's noise copied into the sensor (design note "Output noise above the stretch limit"). The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+The two stretch rows are missed. The wake-up in the 10 uA range is held by the buffer at a 0.05 V input at fs_hot and by the start of V_PR at the cold corners (design notes "Fast start of the bias lines" and "Start of V_PR at wake"), and the noise by the reference diode's noise copied into the sensor (design note "Output noise above the stretch limit"). The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
 
 ## Timing
 
-After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.3 to 4.5 us after EN), so the wake-up takes 7.6 to 18.6 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.7 to 17.9 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+
+An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. At the cold corners EN_D can return up to 0.9 us before OUT has settled again after a 50 ns pulse, so a reading should wait for the wake-up time rather than for EN_D (design note "EN pulses and the restart of gs_bias").
 
 ![Wake-up, 10 uA range](plots/wake_10u_60k.png)
 
@@ -92,7 +96,7 @@ After EN rises the bias lines leave their clamps, the excitation turns on after 
 
 ## Power-down
 
-With EN low every bias line is clamped, the reference input is opened (so the chip's source stops at its own compliance), OUT is held at VSS and OPEN low. The supply current is 0.6 nA typical and at most 57 nA at fs_hot and 1.98 V (pd_current). The next wake-up starts from this clamped state, so there is no separate start-up.
+With EN low every bias line is clamped, the reference input is opened (so the chip's source stops at its own compliance), OUT is held at VSS and OPEN low. The supply current is 0.6 nA typical and at most 62 nA at fs_hot and 1.98 V (pd_current). The next wake-up starts from this clamped state, so there is no separate start-up.
 
 ## Limits of use
 
@@ -104,17 +108,17 @@ With EN low every bias line is clamped, the reference input is opened (so the ch
 
 ## Buffer figures of merit
 
-The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (872e243). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (10.7 uW at tt), without the shared VBT diode.
+The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (eb594a3). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (12.5 uW at tt, V_PR included), without the shared VBT diode.
 
 | OTA | C_L (pF) | P (uW) | FOM_S = GBW C_L / P (MHz pF/uW) | FOM_L = SR C_L / P ((V/us) pF/uW) |
 |---|---|---|---|---|
-| gs_buf, tt (simulated, extracted) | 20 | 10.7 | 0.94 | 9.31 |
-| gs_buf, range over the five corners | 20 | 8.0 to 13.4 | 0.75 to 1.30 | 5.13 to 12.9 |
+| gs_buf, tt (simulated, extracted) | 20 | 12.5 | 0.82 | 8.07 |
+| gs_buf, range over the five corners | 20 | 9.3 to 15.8 | 0.64 to 1.15 | 4.57 to 11.2 |
 | the paper's NL-NCM OTA (measured) | 160 | 2.9 | 7.50 | 4.63 |
 
-FOM_L is above the paper's, because the NL-NCM boosts the output current of a 3.4 uA tail. FOM_S is about eight times lower. The pair runs in moderate inversion, the tail is sized for the wake-up and the buffer error rather than for bandwidth, and V_DS7 sits near 1.6 thermal voltages. The other OTAs of Table V, and the reasons in full, are in the design note "gs_buf figures of merit". The paper's figures are measured on silicon in another process and supply, so the comparison gives a scale, not a ranking.
+FOM_L is above the paper's, because the NL-NCM boosts the output current of a 3.4 uA tail. FOM_S is about nine times lower. The pair runs in moderate inversion, the tail is sized for the wake-up and the buffer error rather than for bandwidth, and V_DS7 sits near 1.6 thermal voltages. The other OTAs of Table V, and the reasons in full, are in the design note "gs_buf figures of merit". The paper's figures are measured on silicon in another process and supply, so the comparison gives a scale, not a ranking.
 
-The supply rejection of the buffer at a 0.3 V input is 53.7 dB at 10 Hz and 50.6 dB at 100 kHz at tt (psrr testbench, same run), and at least 53.4 dB and 50.6 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
+The supply rejection of the buffer at a 0.3 V input is 55.6 dB at 10 Hz and 51.1 dB at 100 kHz at tt (psrr testbench, same run), and at least 54.6 dB and 50.1 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
 
 ## Model
 
@@ -131,15 +135,15 @@ The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a
 
 | Corner | 10 uA range, 5 / 60 kOhm (us) | 100 uA range, 0.5 / 6 kOhm (us) | wake_err_pct (10 uA, 100 uA) |
 |---|---|---|---|
-| tt | transistors 3.97 / 4.84, model 4.11 / 5.07 | transistors 9.46 / 11.94, model 9.51 / 12.33 | 4.8 %, 3.3 % |
-| ss_cold | 3.79 / 4.91, model 3.99 / 5.33 | 8.18 / 10.01, model 8.20 / 10.44 | 8.6 %, 4.3 % |
-| ff_hot | 4.04 / 4.86, model 4.19 / 4.84 | 10.42 / 14.10, model 10.51 / 14.25 | 3.6 %, 1.1 % |
-| fs_hot | 5.57 / 5.36, model 5.88 / 5.59 | 13.34 / 18.57, model 14.12 / 18.65 | 5.4 %, 5.8 % |
-| sf_cold | 3.65 / 4.59, model 3.83 / 4.94 | 7.64 / 9.20, model 7.71 / 9.64 | 7.6 %, 4.8 % |
+| tt | transistors 4.35 / 4.75, model 4.28 / 4.56 | transistors 8.64 / 11.12, model 8.71 / 11.37 | 4.0 %, 2.3 % |
+| ss_cold | 5.10 / 5.22, model 5.10 / 4.61 | 7.40 / 9.25, model 7.47 / 9.54 | 11.6 %, 3.2 % |
+| ff_hot | 3.88 / 4.12, model 3.97 / 3.94 | 9.73 / 13.39, model 9.80 / 13.47 | 4.3 %, 0.7 % |
+| fs_hot | 5.27 / 5.04, model 5.56 / 4.53 | 12.62 / 17.85, model 13.10 / 18.00 | 10.2 %, 3.8 % |
+| sf_cold | 4.45 / 4.69, model 3.99 / 4.83 | 6.70 / 8.26, model 6.72 / 8.68 | 10.3 %, 5.0 % |
 
-The table is from the model testbench of the run above (872e243), with the transistors on the extracted buffer. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
+The table is from the model testbench of the run above (eb594a3), with the transistors on the extracted buffer. Since V_PR was added, the model also carries a table of the buffer offset over the time since EN, fitted from the buf_wake testbench at the same corner (design note "Channel model"). A model wake-up takes under a second of simulation against 14 s or more for the transistors.
 
-Typical parameters (tt, fitted in that run, models/gs_channel_tt.spice holds the same fit from `make sweep`):
+Typical parameters of the first release (tt, commit 872e243; models/gs_channel_tt.spice holds the same fit from `make sweep` and was not fitted again, so it has no offset table):
 
 | Parameter | 10 uA range | 100 uA range | Meaning |
 |---|---|---|---|
@@ -156,7 +160,7 @@ The compliance knees, the supply currents and the power-down reset time are typi
 
 ### Model sweep
 
-`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, commit d7a4445, where model_wake read at most 8.4 %), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py at commit 76d9cde). All 90 points ran, and none failed.
+`make sweep` fitted the model of the first release, before V_PR, at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, commit d7a4445, where model_wake read at most 8.4 %), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py at commit 76d9cde). All 90 points ran, and none failed.
 
 | Temperature | OUT at 5 kOhm / 500 Ohm | Against N I R | OUT at 60 kOhm / 6 kOhm | Against N I R | Slowest wake-up, 10 uA / 100 uA |
 |---|---|---|---|---|---|

@@ -77,3 +77,7 @@ For the datasheet: an EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges 
 ## Not covered
 
 The restart was run at 60 kOhm in the 10 uA range only. In the 100 uA range OUT settles 7 to 18 us after EN, long after EN_D, in a restart as in any wake.
+
+## With V_PR in gs_buf
+
+The figures above were run with the first-release gs_buf. With the floating source V_PR the buffer settles later at the cold corners, and en_pulse_restart reads 0.92 us at sf_cold and 0.31 us at ss_cold for 50 ns (whole CI run, README). The row is pending, and the attempt to speed the start of V_PR is in "Start of V_PR at wake".

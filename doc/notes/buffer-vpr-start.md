@@ -12,10 +12,10 @@ We saved the V_PR nodes in a copy of the wake testbench (sf_cold and ss_cold, 5 
 
 At ss_cold PP did not leave VDD until 2.5 us after EN and settled after about 6 us. OUT follows V_PR through the offset, so the wake ended when V_PR did. The schematic hid half of it (3.10 us at sf_cold, 5 kOhm), because the drawn lines add wiring and the rows of the first drawing put the PMOS rows of V_PR far from its NMOS rows.
 
-## Fix
+## Attempts
 
-- The PMOS rows of V_PR moved into an n-well of their own below the NMOS region, next to the NMOS rows of V_PR (layout note). This took 0.1 us off at sf_cold.
-- Two NMOS gate capacitors from EN_I kick PN (8/5, about 340 fF in inversion) and PA (4/3, about 100 fF) when the channel wakes. The PN and PA clamps release on EN_N, ahead of EN_I, so the charge stays on the lines. A kick that overshoots is taken off by the diode of its line within a few hundred ns. The capacitors carry no current once EN_I is high.
+- The PMOS rows of V_PR moved into an n-well of their own below the NMOS region, next to the NMOS rows of V_PR (layout note). This took 0.1 us off at sf_cold and is kept.
+- Two NMOS gate capacitors from EN_I kicked PN (8/5, about 340 fF in inversion) and PA (4/3, about 100 fF) when the channel woke. The PN and PA clamps release on EN_N, ahead of EN_I, so the charge stayed on the lines, and a kick that overshot was taken off by the diode of its line.
 
 | Wake, range 0, 5 kOhm, extracted gs_buf | sf_cold | ss_cold |
 |---|---|---|
@@ -24,9 +24,11 @@ At ss_cold PP did not leave VDD until 2.5 us after EN and settled after about 6 
 | kick of 6/4 on PN and 4/3 on PA | 3.65 us | 4.63 us |
 | kick of 8/5 on PN (1a87b23) | 3.52 us | 4.46 us |
 
-With the 8/5 kick, en_pulse at 50 ns reads OUT settled 3.17 us after the pulse and EN_D back at 3.73 us at sf_cold (3.56 and 4.94 us at ss_cold), so en_pulse_restart is 0 at every corner (`signoff sim signoff/goldcrest.toml en_pulse --corner ... --at pulse=5n,50n`, 1a87b23). The phase margin on the extracted buffer is unchanged at 66.9 deg (ff_hot, 5 pF, 0.6 V), because EN_I is static once the channel is on.
+With the 8/5 kick en_pulse_restart was 0 at every corner for 5 and 50 ns (OUT settled 3.17 us after the pulse and EN_D back at 3.73 us at sf_cold, 3.56 and 4.94 us at ss_cold), and the phase margin on the extracted buffer stayed at 66.9 deg. The whole CI run of commit 6d80c51, which carried the kick, then missed model_wake: 22.5 % at ss_cold in the 10 uA range, with the transistors at 3.63 us and the model at 4.45 us at 60 kOhm. The kick made the transistor loop settle early, while the model's buffer keeps the small-signal bandwidth of the pm testbench (0.5 MHz at 20 pF) and lagged SENSE by 20 mV where the transistors lagged by 2 mV. The model has no term for the faster loop while V_PR is away from its final level (design note "Channel model"). model_wake is a binding row, so the kick was taken out again (commit eb594a3). Without it the model testbench read 11.6 % at worst (ss_cold, 10 uA range).
+
+en_pulse_restart therefore stays pending. Three attempts are recorded: the three-times EN_D ramp (0.43 to 0.76 us on the first-release buffer), the five-times ramp with the make-before-break range select (0 at every corner on the first-release buffer, 0.92 us at sf_cold with V_PR), and this kick (0 at every corner, not kept).
 
 ## Not covered
 
-- PP still starts only when PN has crossed the NP threshold. A kick on PP would need a falling edge after the release of its clamp on EN_I, and the buffer has none.
-- The kick scales with VDD. At ff_hot PN overshoots to about 0.81 V against 0.71 V (schematic), and the 10 uA wake at 5 kOhm there moved from 3.19 to 3.28 us on the schematic.
+- A kick that the model can follow needs a block run that reads the loop's speed over the time since EN, as the channel-model note describes. It was not built.
+- PP starts only when PN has crossed the NP threshold. A kick on PP would need a falling edge after the release of its clamp on EN_I, and the buffer has none.

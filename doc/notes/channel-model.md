@@ -88,5 +88,6 @@ We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) /
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C (commit d7a4445) | 8.4 % | -40 C, 10 uA range |
 | CI, five corners, both ranges (commit 872e243) | 8.6 % | ss_cold, 10 uA range |
 | model testbench, five corners, both ranges, with V_PR and the offset table (commit f66841a) | 11.7 % | fs_hot, 10 uA range, 60 kOhm |
+| CI, five corners, both ranges, on the redrawn buffer (commit eb594a3) | 11.6 % | ss_cold, 10 uA range |
 
 In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR it is fast at 60 kOhm (see above). Per corner figures and the typical parameters are in the datasheet.

@@ -40,6 +40,10 @@ The simulations made about 9,400 of the 10,000 CPU seconds of the earlier CI, so
 
 No row, corner, sample count or limit was changed. The stretch rows keep every corner, and fom and exc_sweep at fewer corners would save about 130 CPU seconds.
 
+## Measured
+
+The whole of CI on a clean clone of commit eb594a3 (empty HOME, 8 cores) took 14.1 minutes, with 97.5 minutes of user CPU time. signoff/goldcrest.toml took 758 s for its rows and 48 s for its faults. That is above the estimate, because the floating source V_PR added devices to every testbench that holds gs_buf, the buffer is now extracted with 115 devices, and the model testbench runs two buf_wake testbenches more at each corner and range. CI therefore misses the 12 minutes aimed at for this release. At the same CPU time a 2-core machine would need about 50 minutes, inside CI's limit of 120 minutes but with less room for the three drawn blocks still to come. The next savings are the buffer-error sweep (60 runs of about 12 s, most of it gmin stepping in gs_bias) and the reported datasheet rows at every corner.
+
 ## Later blocks
 
 The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
