@@ -7,8 +7,35 @@ Outside CI we ran the block testbenches and the whole channel at three crossings
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ss_cold_fastrc | ss | 1.62 V | -40 C | low |
 | ff_hot_slowrc | ff | 1.98 V | 85 C | high |
+| fs_hot_high | fs | 1.98 V | 85 C | low |
 
 Slow and cold is the sign-off corner ss_cold itself. The bias, buf_op, slew, pm, wake, pd and function testbenches ran at samples 0, and exc, buferr and comp with 30 mismatch samples.
+
+## Circuits of commit eb594a3
+
+This release added the crossing fs_hot_high (slow NMOS and fast PMOS at 1.98 V, 85 C, low R and C), where the class-AB boost of a 5 pF step is strongest, and the slew_load, exc_wake and comp_wake testbenches to the nominal runs. We ran `make crossings` once on a clean clone of commit eb594a3, with gs_buf extracted. The nominal step stops with an error because rows miss at the crossings, so the mismatch runs and the 30-sample overshoot run were then started by hand with the same commands as the Makefile.
+
+| Row | Worst figure | Crossing |
+|---|---|---|
+| wake_10u | 5.07 us | ss_cold_fastrc, 60 kOhm |
+| wake_100u | 14.5 us | fs_hot_high, 6 kOhm |
+| buffer_error | -8.93 mV | ff_hot_low, 0.6 V |
+| exc_10u, exc_100u | -2.41 %, -2.14 % | ss_cold_fastrc, SENSE at 0.6 V |
+| phase_margin | 66.8 deg | fs_hot_high, 5 pF, 0.6 V |
+| slew_rise, slew_fall | 2.90, 3.97 V/us | ss_cold_fastrc, fs_hot_high |
+| pd_current | 62.4 nA | fs_hot_high |
+| open_threshold | 0.857 V | ff_hot_low |
+| open_valid | 1.83 us | ss_cold_fastrc |
+| open_valid_time | 5.89 us | ff_hot_slowrc |
+| power_open_sensor | 24.9 uW | fs_hot_high |
+| overshoot_rise_5p | 107.7 mV, missed | fs_hot_high |
+| overshoot_fall_5p | 83.3 mV | ss_cold_fastrc |
+| wake_overshoot_100u | 0 mV | all four |
+| function | func_ok = 1 | all four |
+
+vds7_vt read 1.71 at worst (ff_hot_slowrc), and vds7_flat missed there as at the sign-off corners (52.8 mV at 85 C).
+
+The rising overshoot at fs_hot_high is not brought under 100 mV. With 30 mismatch samples it reads 87 to 143 mV (mean 107 mV, sigma 14 mV). The damping capacitor CD2 sets the trade between this overshoot and the rising slew into 20 pF at ss_cold ("Overshoot at 5 pF after x was halved"): on the schematic a 7 um CD2 gave 64 mV at fs_hot but 2.33 V/us at ss_cold, and every sample under 100 mV at this crossing would need the nominal near 55 mV, which takes the rising slew at ss_cold, 2.34 V/us on the extracted buffer today, towards the 2 V/us of the specification. We record the case on the pending list instead of trading the binding row. open_valid_time keeps only 0.11 us at ff_hot_slowrc.
 
 ## Circuits of commit 6335ee0
 
