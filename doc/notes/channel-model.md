@@ -61,7 +61,7 @@ A new block testbench (buf_wake, SENSE driven by a source at 0.05 or 0.6 V from 
 
 Failures met on the way:
 
-- The table without the lead made the model slow at 5 kOhm (5.68 against 5.20 us at ss_cold, 4.89 against 4.42 us at tt, 11.7 % at tt), because the model's buffer filtered a step that the transistor OUT had already passed through its own loop.
+- The table without the phase lead made the model slow at 5 kOhm (5.68 against 5.20 us at ss_cold, 4.89 against 4.42 us at tt, 11.7 % at tt), because the model's buffer filtered a step that the transistor OUT had already passed through its own loop.
 - The slope of the interpolated 10 ns waveform was jagged, and the knot search spent most of its knots there. The 50 ns mean removed it.
 - Led from the first sample inside the band, the table started with values near -115 mV from the end of the slew. The table now waits until the led curve is inside the band too.
 
