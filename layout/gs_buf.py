@@ -240,8 +240,8 @@ PORTS = ["VDD", "VSS", "VBT", "EN_I", "EN_N", "INP", "INN", "OUT"]
 def core_order(groups):
     """Mirror-symmetric order of several groups; each spreads half its units over the left half.
 
-    Ties go by the order of the row's core list, so that the left and right NL-NCM rows come
-    out alike. An odd unit of a group goes to the middle.
+    Ties go by the order of the row's core list, so that the two sides of a cross-coupled row
+    come out alike. An odd unit of a group goes to the middle.
     """
     remaining = {name: list(units) for name, units in groups}
     keyed = []
