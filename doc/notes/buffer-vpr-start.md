@@ -28,6 +28,23 @@ With the 8/5 kick en_pulse_restart was 0 at every corner for 5 and 50 ns (OUT se
 
 en_pulse_restart therefore stays pending. Three attempts are recorded: the three-times EN_D ramp (0.43 to 0.76 us on the first-release buffer), the five-times ramp with the make-before-break range select (0 at every corner on the first-release buffer, 0.92 us at sf_cold with V_PR), and this kick (0 at every corner, not kept).
 
+## What a model of the kick would need
+
+We put the 8/5 kick back into a scratch copy of commit 9e06893 and ran the model testbench at ss_cold in the 10 uA range (`signoff sim signoff/goldcrest.toml model --corner ss_cold --at high_range=0`). It read as before: 3.63 us for the transistors and 4.45 us for the model at 60 kOhm (22.5 %), 4.46 and 4.48 us at 5 kOhm. We then ran only the model's 60 kOhm wake again, with the card of that run edited by hand and, for the class-AB rows, a scratch copy of the model whose output current is i_limit tanh(gm v_ab sinh(error/v_ab) / i_limit).
+
+| Model buffer in the 60 kOhm wake, ss_cold | Wake |
+|---|---|
+| as fitted (gbw 0.51 MHz) | 4.45 us |
+| class-AB output, v_ab of 30, 20 and 10 mV | 4.40, 4.39 and 4.36 us |
+| gbw of 1.0, 1.5 and 2.5 MHz | 4.08, 3.99 and 3.91 us |
+| transistors | 3.63 us |
+
+The settled buffer is as slow as the pm testbench says. A 2 mV step at 0.6 V into 20 pF at ss_cold (scratch testbench on the pm netlist) reached 55 % after 0.3 us and 95.5 % after 1 us, and the pm testbench gave a crossing of 0.45 MHz at 0.6 V and 0.50 MHz at 0.3 V. In the wake the transistor OUT follows SENSE within about 3 mV while SENSE still rises by 50 mV/us, 2.5 us after EN, which is the response of a loop about five times faster. The model falls short for a second reason as well. Its SENSE approaches the final value from below (2.07 mV short 3.5 us after EN), while the transistor SENSE is 0.95 mV short at that time and overshoots by 0.4 mV, with or without the kick.
+
+The same waveforms show the buffer ringing while SENSE rises steeply, 1.0 to 1.6 us after EN at ss_cold and 60 kOhm: OUT minus SENSE swings by up to plus and minus 130 mV at about 10 MHz and has died out about 2.2 us after EN. It is there without the kick as well (up to plus and minus 70 mV in the CI run of eb594a3). It ends long before OUT settles and while EN_D still holds OPEN low. We have not analysed it.
+
+A model that follows the kick therefore needs the loop's speed over the time since EN, from a block run with small steps on SENSE during the wake, and the SENSE overshoot. Neither was built, and en_pulse_restart stays pending.
+
 ## Not covered
 
 - A kick that the model can follow needs a block run that reads the loop's speed over the time since EN, as the channel-model note describes. It was not built.

@@ -89,5 +89,6 @@ We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) /
 | CI, five corners, both ranges (commit 872e243) | 8.6 % | ss_cold, 10 uA range |
 | model testbench, five corners, both ranges, with V_PR and the offset table (commit f66841a) | 11.7 % | fs_hot, 10 uA range, 60 kOhm |
 | CI, five corners, both ranges, on the redrawn buffer (commit eb594a3) | 11.6 % | ss_cold, 10 uA range |
+| `make sweep` fits, tt at -40, -10, 27, 55 and 85 C, redrawn buffer (commit 9e06893) | 15.7 % | 85 C, 10 uA range, 60 kOhm (15.4 % at -10 C) |
 
-In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR it is fast at 60 kOhm (see above). Per corner figures and the typical parameters are in the datasheet.
+In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR it is fast at 60 kOhm (see above), and at tt the sweep puts it above 15 % at -10 and 85 C, temperatures that no sign-off corner covers (model 4.01 and 3.96 us against 4.74 and 4.70 us for the transistors). Per corner figures and the typical parameters are in the datasheet.
