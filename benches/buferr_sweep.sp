@@ -20,11 +20,31 @@ cload OUT 0 20p
 
 .control
 * A failed operating point must stop the run, not fall back to a transient from zero
-* (optran). Plain Newton fails at every DC point of gs_bias, so it is skipped (first
-* argument 0) and each point goes straight to gmin stepping, which halves the time.
+* (optran). Plain Newton from the initial junction voltages fails in this testbench,
+* so an operating point from scratch skips it (first argument 0) and starts with gmin
+* stepping.
 optran 0 1 1 0 1u 0
+
+* DC SWEEP
+* Under HSPICE compatibility (ngbehavior=hsa) ngspice starts every DC point from the
+* initial junction voltages, so each point of the sweep needs gmin stepping. The flags are
+* cleared for the sweep alone, so that each point starts from the one before. The netlist
+* was read under the flags and is not read again.
+* A warm-started point stops at the first iterate within reltol. At 1e-4 that left OUT up
+* to 7 uV from the solution, which gmin stepping from a cold start reaches within a few
+* nanovolts, so the sweep runs at 1e-6.
 let points = 0
+if $?ngbehavior
+  set sweep_behavior = $ngbehavior
+  unset ngbehavior
+  source benches/compat.ngs
+end
+option reltol=1e-6
 dc vin 0.05 0.6 5m
+if $?sweep_behavior
+  set ngbehavior = $sweep_behavior
+  source benches/compat.ngs
+end
 
 * SWEEP CHECK
 * A sweep that stops early leaves a short vector, so its length and end point are tested.

@@ -27,15 +27,26 @@ copen OPEN 0 50f ; digital input and wire
 .control
 * A failed operating point must stop the run. ngspice would otherwise fall back to a
 * transient from zero (optran) and report its end as the first point of the sweep.
-* Plain Newton fails at every DC point of gs_bias, so it is skipped (first argument 0)
-* and each point goes straight to gmin stepping, which halves the time.
+* Plain Newton from the initial junction voltages fails in this testbench, so an
+* operating point from scratch skips it (first argument 0) and starts with gmin stepping.
 optran 0 1 1 0 1u 0
 let half = vsupply / 2
 
 * SWEEPS
-* Every DC point costs about 10 ms of gmin stepping, so the trip is found in
-* three sweeps of 20 mV, 1 mV and 50 uV steps rather than one fine one.
+* The trip is found in three sweeps of 20 mV, 1 mV and 50 uV steps rather than one fine one.
 * A sweep that stops early leaves a short vector, so its length and end point are tested.
+* Under HSPICE compatibility (ngbehavior=hsa) ngspice starts every DC point from the
+* initial junction voltages, so each point needs gmin stepping. The flags are cleared for
+* the three sweeps, so that each point starts from the one before. The netlist was read
+* under the flags and is not read again.
+* A warm-started point stops at the first iterate within reltol, so the sweeps run at 1e-6
+* and read as gmin stepping from a cold start did.
+if $?ngbehavior
+  set sweep_behavior = $ngbehavior
+  unset ngbehavior
+  source benches/compat.ngs
+end
+option reltol=1e-6
 let points = 0
 dc vsense 0.55 1.25 20m
 let points = length(v(open))
@@ -77,6 +88,10 @@ end
 let from = medium - 1m
 let to = medium + 1m
 dc vsense $&from $&to 50u
+if $?sweep_behavior
+  set ngbehavior = $sweep_behavior
+  source benches/compat.ngs
+end
 let points = length(v(open))
 let trip = -1
 let vref = -1
