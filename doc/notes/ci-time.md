@@ -44,6 +44,33 @@ No row, corner, sample count or limit was changed. The stretch rows keep every c
 
 The whole of CI on a clean clone of commit eb594a3 (empty HOME, 8 cores) took 14.1 minutes, with 97.5 minutes of user CPU time. signoff/goldcrest.toml took 758 s for its rows and 48 s for its faults. That is above the estimate, because the floating source V_PR added devices to every testbench that holds gs_buf, the buffer is now extracted with 115 devices, and the model testbench runs two buf_wake testbenches more at each corner and range. CI therefore misses the 12 minutes aimed at for this release. At the same CPU time a 2-core machine would need about 50 minutes, inside CI's limit of 120 minutes but with less room for the three drawn blocks still to come. The next savings are the buffer-error sweep (60 runs of about 12 s, most of it gmin stepping in gs_bias) and the reported datasheet rows at every corner.
 
+## Warm-started DC sweeps
+
+Nearly all the time of buferr_sweep, exc_sweep and comp went into gmin stepping, and the cause lay in how ngspice was run rather than in gs_bias. signoff runs ngspice with ngbehavior=hsa, and in HSPICE compatibility ngspice solves every point of a DC sweep from the initial junction voltages, as if it were a new operating point. A cold start of these testbenches fails plain Newton, so every point needed gmin stepping. Without the flags, ngspice starts each point from the one before, and a sweep needs gmin stepping only at its first point and at the odd point where the warm start fails.
+
+The three testbenches now clear the compatibility flags just before their sweeps and restore them afterwards. The netlist is still read under the flags, because they change how it is read (the same run.sp read without them gives err_worst_mv = -3.61 in place of 3.71). ngspice applies a changed ngbehavior only when it next reads a file, so the decks source the empty command script benches/compat.ngs after each change. A warm-started point stops at the first iterate within reltol. At the 1e-4 of [spice] that left the buffer error up to 6.7 uV and the 10 uA compliance voltage 0.15 mV away from the cold-started results, so the sweeps run at reltol = 1e-6. A cold-started sweep at 1e-4 and a warm-started one at 1e-7 agreed within 2.5 nV at every input (tt, sample 2), so we take the earlier figures as the reference. A point that fails still stops the sweep, and the run then prints no figure and exits 1. We checked this with a scratch element that has no solution beyond a set sweep value, in each of the three testbenches.
+
+We ran the testbenches of 9e06893 and of 478fc1b, both on the circuits of 9e06893, at tt and fs_hot. buferr_sweep and comp ran at the nominal (the run.sp of sample 1 with MC_MM_SWITCH=0) and with samples 1 to 4. exc_sweep ran in both ranges at the nominal, and also with samples 1 to 4 for the figure comparison. Every run was timed outside signoff with the same .spiceinit, in user CPU seconds and two at a time.
+
+| Testbench | Corner | Runs timed | s per run, 9e06893 | s per run, 478fc1b |
+|---|---|---|---|---|
+| buferr_sweep | tt | 5 | 30.8 | 1.35 |
+| buferr_sweep | fs_hot | 5 | 18.1 | 0.96 |
+| comp | tt | 5 | 3.98 | 0.37 |
+| comp | fs_hot | 5 | 2.22 | 0.43 |
+| exc_sweep, 10 uA | tt | 1 | 38.7 | 0.93 |
+| exc_sweep, 100 uA | tt | 1 | 24.0 | 1.00 |
+| exc_sweep, 10 uA | fs_hot | 1 | 20.0 | 1.04 |
+| exc_sweep, 100 uA | fs_hot | 1 | 17.7 | 1.10 |
+
+The figures were compared run by run:
+
+- buferr_sweep moved err_high_mv, err_low_mv and err_worst_mv by at most 20 nV and the written err vector by at most 61 nV, in all 10 runs.
+- exc_sweep printed the same i_sense_0v3_ua and v_compliance_v to the last digit in all 20 runs. The written current moved by at most 24 pA, and the compliance voltage interpolated from the written vectors by at most 0.29 uV.
+- comp printed the same vth_v, offset_mv, vref_v and intermediate crossings to the last digit in all 10 runs, and i_en_ua moved by 1 pA in one of them.
+
+These old times are higher than those of the table above, so the ratios are the better guide. At these times the 60 runs of buferr_sweep take about 70 CPU seconds instead of about 1,470. From the tt and fs_hot times we estimate comp's 150 runs at about 60 instead of 470 and exc_sweep's 10 runs at about 10 instead of 250.
+
 ## Later blocks
 
 The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
