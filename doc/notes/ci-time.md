@@ -36,7 +36,7 @@ The simulations made about 9,400 of the 10,000 CPU seconds of the earlier CI, so
 
 - exc and comp take their mismatch rows from the enabled operating point and a DC sweep, and their transients moved to exc_wake and comp_wake, run once at each corner (excitation and comparator note).
 - buferr ends at 16 us instead of 30 us and caps its steps at 50 ns. It still starts from power-down in every sample, because only a transient caught an earlier sample's limit cycle. The mean of OUT over 9 to 12 us was within 1.2 uV of its mean over 26 to 30 us at every corner and input, fs_hot at 0.05 V being the slowest, and over 11 to 14 us within 0.1 uV. err_mv read the same to the last printed digit at every corner and input and in four samples each at fs_hot and ss_cold with the input at 0.6 V, with either step cap. With `--samples 30` at fs_hot and 0.6 V, buffer_error read -11.1113 mV both with the earlier testbench (67a20ad) and with this one (d5d158b). The window now also gives ripple_mv, and a run whose OUT moves by more than 1 mV over 12 to 16 us prints no err_mv, so buffer_error fails for want of a figure. A scratch copy with a 1 mV, 200 kHz sine on the input read ripple_mv = 1.72 and printed no err_mv.
-- buferr_sweep, exc_sweep and comp skip plain Newton before gmin stepping, because plain Newton fails at every DC point of a testbench that holds gs_bias. This halves their iterations and leaves every figure unchanged at tt (buferr_sweep also at fs_hot).
+- buferr_sweep, exc_sweep and comp skip plain Newton before gmin stepping, because plain Newton failed at every DC point. We took gs_bias for the cause at the time; the real cause is in "Warm-started DC sweeps" below. Skipping it halved their iterations and left every figure unchanged at tt (buferr_sweep also at fs_hot).
 
 No row, corner, sample count or limit was changed. The stretch rows keep every corner, and fom and exc_sweep at fewer corners would save about 130 CPU seconds.
 
