@@ -36,14 +36,15 @@ save v(sense) v(sense_src) i(vsense) v(en_d)
 * was read under the flags and is not read again.
 * A warm-started point stops at the first iterate within reltol. At 1e-4 that left the
 * current up to 2 nA from the solution that gmin stepping from a cold start reaches, and
-* moved the compliance voltage by 0.15 mV, so the sweep runs at 1e-6.
+* moved the compliance voltage by 0.18 mV, so the sweep runs at 1e-5. At 1e-6 the first
+* point, still a cold start, failed at ss_cold and sf_cold in the 10 uA range.
 let points = 0
 if $?ngbehavior
   set sweep_behavior = $ngbehavior
   unset ngbehavior
   source benches/compat.ngs
 end
-option reltol=1e-6
+option reltol=1e-5
 dc vsense 0 1.6 5m
 if $?sweep_behavior
   set ngbehavior = $sweep_behavior

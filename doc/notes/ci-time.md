@@ -71,6 +71,10 @@ The figures were compared run by run:
 
 These old times are higher than those of the table above, so the ratios are the better guide. At these times the 60 runs of buferr_sweep take about 70 CPU seconds instead of about 1,470. From the tt and fs_hot times we estimate comp's 150 runs at about 60 instead of 470 and exc_sweep's 10 runs at about 10 instead of 250.
 
+The first whole CI run with these decks (commit 07fd503) left exc_compliance_10u unmeasured at ss_cold and sf_cold. The sweep's first point is still a cold start, and at reltol = 1e-6 its gmin and source stepping failed there, so the run printed no figure and the reported row read "not measured" while CI passed. exc_sweep now runs at 1e-5. `signoff sim signoff/goldcrest.toml exc_sweep` at the five corners then gave the same figures as the cold-started deck of 9e06893 to the last printed digit in both ranges (1.21854 and 1.22604 V at ss_cold and sf_cold in the 10 uA range, checked against that deck in the CI run's folders). buferr_sweep and comp stay at 1e-6, where every run of that CI read a figure.
+
+That CI run took 8.9 minutes on 8 cores on a clean clone with an empty HOME, against 14.1 minutes for eb594a3. signoff/goldcrest.toml took 451 s for its rows and 47 s for its faults.
+
 ## Later blocks
 
 The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
