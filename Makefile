@@ -5,7 +5,7 @@ WAKE_RUN := build/signoff/goldcrest.sim.wake/spec/wake
 GDS := build/gds/gs_buf.gds
 OSDI := build/models/goldcrest_sense.osdi
 
-.PHONY: all run test pytest signoff pending gds model sweep plots gmid crossings clean
+.PHONY: all run test pytest signoff reported pending gds model sweep plots gmid crossings clean
 
 all: $(GDS) $(OSDI)
 
@@ -39,7 +39,7 @@ run: $(VENV)/ready $(GDS)
 	$(PYTHON) tools/plot_wake.py $(WAKE_RUN) build/wake_tt.png
 
 # CI
-test: pytest signoff pending
+test: pytest signoff reported pending
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +49,11 @@ signoff: $(GDS) $(OSDI) $(VENV)/ready
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# A stretch row gates nothing in signoff, even when its runs fail, and the reported
+# figures of the datasheet are stretch rows.
+reported: $(VENV)/ready
+	$(PYTHON) -m tools.reported $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
 
 pending:
 	@echo "== signoff/pending"

@@ -126,7 +126,7 @@ Two commands do all of the set-up on a fresh machine:
 
 ```
 make run     # the typical wake-up of the whole channel, with build/wake_tt.png (EN, SENSE, OUT)
-make test    # pytest, the gs_buf GDS, signoff run on every configuration in signoff/, then the pending list
+make test    # pytest, the gs_buf GDS, signoff run on every configuration in signoff/, a check that every reported row was measured, then the pending list
 ```
 
 Both install the Python packages of requirements.txt into build/venv first, draw build/gds/gs_buf.gds and compile the model into build/models/goldcrest_sense.osdi (plain `make` does only the last two). `.ci/run` adds the system packages where they are missing and runs `make test`. Three longer targets stay out of CI:
