@@ -186,10 +186,10 @@ RES_ROWS = [
          tracks=["VSS", "PS", "PR1", "PR2", "PR3", "D1", "G1", "D2", "G2"]),
 ]
 VPR_NMOS_ROWS = [
-    dict(name="ptat", core=["xma", "xmb"], dummies=True, left=["xspa", "xnd"], right=["xspn"],
-         tracks=["VSS", "PA", "PX", "PS", "PN", "EN_N"]),
-    dict(name="pull_mirror", core=["xnp"], dummies=False, left=[], right=[],
-         tracks=["VSS", "PN", "PP"]),
+    dict(name="ptat", core=["xma", "xmb"], dummies=True, left=["xspa", "xnd"],
+         right=["xspn", "xkpa"], tracks=["VSS", "PA", "PX", "PS", "PN", "EN_N", "EN_I"]),
+    dict(name="pull_mirror", core=["xnp"], dummies=False, left=[], right=["xkpn"],
+         tracks=["VSS", "PN", "PP", "EN_I"]),
 ]
 VPR_PMOS_ROWS = [
     dict(name="push", core=["xpush1", "xpush2"], dummies=False, left=[], right=[],

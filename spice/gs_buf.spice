@@ -173,6 +173,12 @@ xscs CS EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 
 xsg G34 EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspa PA EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspn PN EN_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* START KICK
+* Gate capacitors from EN_I into PA and PN. Fed by tens of nA, the PTAT loop and the copy lines
+* took 4 to 5 us to charge their long gates at the cold corners, after EN_D, and OUT followed
+* V_PR. The edge of EN_I lifts both lines most of the way, and each diode takes off any excess.
+xkpn PN EN_I PN VSS sky130_fd_pr__nfet_01v8 l=5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 340 fF in inversion
+xkpa PA EN_I PA VSS sky130_fd_pr__nfet_01v8 l=3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 100 fF
 * The PX and PP clamps are long lvt devices. At 0.5 um their leakage at fs_hot fed PX and PP and
 * took V_PR down to 7 mV.
 xspx PX EN_I VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
