@@ -127,13 +127,55 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
     parameter real r_open = 1e3;         // OPEN output resistance (Ohm)
 
     // SUPPLY
+    // Loop speed of the buffer over the time since EN, as a multiple of its settled speed, at
+    // knots 0.75, 1.25, ... 10.25 us after EN, with SENSE at 0.05 V (low) and 0.6 V (high).
+    parameter real spd_low1 = 1;
+    parameter real spd_low2 = 1;
+    parameter real spd_low3 = 1;
+    parameter real spd_low4 = 1;
+    parameter real spd_low5 = 1;
+    parameter real spd_low6 = 1;
+    parameter real spd_low7 = 1;
+    parameter real spd_low8 = 1;
+    parameter real spd_low9 = 1;
+    parameter real spd_low10 = 1;
+    parameter real spd_low11 = 1;
+    parameter real spd_low12 = 1;
+    parameter real spd_low13 = 1;
+    parameter real spd_low14 = 1;
+    parameter real spd_low15 = 1;
+    parameter real spd_low16 = 1;
+    parameter real spd_low17 = 1;
+    parameter real spd_low18 = 1;
+    parameter real spd_low19 = 1;
+    parameter real spd_low20 = 1;
+    parameter real spd_high1 = 1;
+    parameter real spd_high2 = 1;
+    parameter real spd_high3 = 1;
+    parameter real spd_high4 = 1;
+    parameter real spd_high5 = 1;
+    parameter real spd_high6 = 1;
+    parameter real spd_high7 = 1;
+    parameter real spd_high8 = 1;
+    parameter real spd_high9 = 1;
+    parameter real spd_high10 = 1;
+    parameter real spd_high11 = 1;
+    parameter real spd_high12 = 1;
+    parameter real spd_high13 = 1;
+    parameter real spd_high14 = 1;
+    parameter real spd_high15 = 1;
+    parameter real spd_high16 = 1;
+    parameter real spd_high17 = 1;
+    parameter real spd_high18 = 1;
+    parameter real spd_high19 = 1;
+    parameter real spd_high20 = 1;
     parameter real i_quiescent = 16e-6;  // enabled supply current less the sensor's (A)
     parameter real i_powerdown = 1e-9;   // power-down supply current (A)
 
     real vdd, en, high, on_target, range_target, tau_bias, tau_cells;
     real i_ref, cells_on, i_exc, drive;
     real v_target, error, share, gm, i_limit, i_out, ready, v_open;
-    real since, weight, dev_low, dev_high, level;
+    real since, weight, dev_low, dev_high, level, speed_low, speed_high, speed;
 
     analog function real step;
         input x, width;
@@ -167,6 +209,11 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
                 hat = (after - x) / (after - here);
         end
     endfunction
+
+`define SPEED(before, here, after, low, high) \
+        weight = hat(since, before, here, after); \
+        speed_low = speed_low + weight * low; \
+        speed_high = speed_high + weight * high;
 
 `define KNOT(before, here, after, low, high) \
         weight = hat(since, before, here, after); \
@@ -241,13 +288,39 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
         `KNOT(off_t23, off_t24, 1e6, off_low24, off_high24)
         level = min(max((V(SENSE, VSS) - 0.05) / 0.55, 0), 1);
 
+        // LOOP SPEED TABLE
+        // held at its first knot before 0.75 us and at its last after 10.25 us
+        speed_low = 0;
+        speed_high = 0;
+        `SPEED(-1e6, 0.75, 1.25, spd_low1, spd_high1)
+        `SPEED(0.75, 1.25, 1.75, spd_low2, spd_high2)
+        `SPEED(1.25, 1.75, 2.25, spd_low3, spd_high3)
+        `SPEED(1.75, 2.25, 2.75, spd_low4, spd_high4)
+        `SPEED(2.25, 2.75, 3.25, spd_low5, spd_high5)
+        `SPEED(2.75, 3.25, 3.75, spd_low6, spd_high6)
+        `SPEED(3.25, 3.75, 4.25, spd_low7, spd_high7)
+        `SPEED(3.75, 4.25, 4.75, spd_low8, spd_high8)
+        `SPEED(4.25, 4.75, 5.25, spd_low9, spd_high9)
+        `SPEED(4.75, 5.25, 5.75, spd_low10, spd_high10)
+        `SPEED(5.25, 5.75, 6.25, spd_low11, spd_high11)
+        `SPEED(5.75, 6.25, 6.75, spd_low12, spd_high12)
+        `SPEED(6.25, 6.75, 7.25, spd_low13, spd_high13)
+        `SPEED(6.75, 7.25, 7.75, spd_low14, spd_high14)
+        `SPEED(7.25, 7.75, 8.25, spd_low15, spd_high15)
+        `SPEED(7.75, 8.25, 8.75, spd_low16, spd_high16)
+        `SPEED(8.25, 8.75, 9.25, spd_low17, spd_high17)
+        `SPEED(8.75, 9.25, 9.75, spd_low18, spd_high18)
+        `SPEED(9.25, 9.75, 10.25, spd_low19, spd_high19)
+        `SPEED(9.75, 10.25, 1e6, spd_low20, spd_high20)
+        speed = speed_low + level * (speed_high - speed_low);
+
         // BUFFER
         v_target = V(SENSE, VSS) * (1 + gain_error) + v_offset
                    + en * (dev_low + level * (dev_high - dev_low));
         error = v_target - V(OUT, VSS);
         // bandwidth taken linearly from 0.05 to 0.3 V on OUT and held outside
         share = softplus((V(OUT, VSS) - 0.05) / 0.25, 0.05) - softplus((V(OUT, VSS) - 0.3) / 0.25, 0.05);
-        gm = `M_TWO_PI * (gbw_low + (gbw - gbw_low) * share) * c_fit * V(bias);
+        gm = `M_TWO_PI * (gbw_low + (gbw - gbw_low) * share) * c_fit * V(bias) * speed;
         if (error > 0)
             i_limit = sr_rise * c_fit * V(bias) + 1e-12;
         else

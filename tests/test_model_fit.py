@@ -306,3 +306,68 @@ def test_knots_of_a_flat_offset_are_still_counted():
 def test_knots_on_mismatched_curves_fail():
     with pytest.raises(SimulationError):
         model_fit.offset_knots(np.arange(10.0), [np.zeros(9)], count=4)
+
+
+# LOOP SPEED DURING THE WAKE
+
+def stepped_wake(tau_us, t_en=2e-6, end=13e-6, ring=()):
+    """SENSE stepping by 10 mV every 0.5 us from 0.5 us after EN, and a one-pole OUT whose
+    time constant is tau_us(time since EN in us). Windows listed in ring get a 10 MHz ring."""
+    time = np.arange(0.0, end, 1e-9)
+    since_us = (time - t_en) * 1e6
+    count = np.floor(since_us / 0.5).astype(int)
+    sense = 0.6 + 0.01 * ((count >= 1) & (count % 2 == 1))
+    out = np.empty_like(sense)
+    out[0] = sense[0]
+    for i in range(1, time.size):
+        decay = math.exp(-1e-9 / (tau_us(since_us[i]) * 1e-6))
+        out[i] = sense[i] + (out[i - 1] - sense[i]) * decay
+    for window in ring:
+        inside = (count == window + 1)
+        out[inside] += 5e-3 * np.sin(2 * math.pi * 10e6 * time[inside])
+    return time, sense, out, t_en
+
+
+def test_loop_speed_reads_a_fast_start():
+    time, sense, out, t_en = stepped_wake(lambda since: 0.1 if since < 3.0 else 0.4)
+    speed, settled = model_fit.loop_speed(time, sense, out, t_en)
+    assert settled == pytest.approx(1 / (2 * math.pi * 0.4e-6), rel=0.05)
+    # knots 0.75 to 2.75 us read the 0.1 us pole, four times the settled speed
+    assert speed[:5] == pytest.approx(4.0, rel=0.1)
+    assert speed[-4:] == pytest.approx(1.0, rel=0.05)
+
+
+def test_loop_speed_reads_a_slow_start():
+    time, sense, out, t_en = stepped_wake(lambda since: 0.4 if since < 3.0 else 0.1)
+    speed, _ = model_fit.loop_speed(time, sense, out, t_en)
+    assert speed[:5] == pytest.approx(model_fit.SPEED_LIMITS[0], rel=0.01)
+    assert speed[-4:] == pytest.approx(1.0, rel=0.05)
+
+
+def test_ringing_windows_take_the_first_good_value():
+    time, sense, out, t_en = stepped_wake(lambda since: 0.1 if since < 4.0 else 0.4, ring=(0, 1, 2))
+    speed, _ = model_fit.loop_speed(time, sense, out, t_en)
+    assert speed[:4] == pytest.approx(speed[3], rel=1e-9)
+    assert speed[3] == pytest.approx(4.0, rel=0.1)
+
+
+def test_steps_at_the_wrong_times_fail():
+    time, sense, out, t_en = stepped_wake(lambda since: 0.4)
+    with pytest.raises(SimulationError, match="steps"):
+        model_fit.loop_speed(time, sense, out, t_en + 0.1e-6)
+
+
+def test_unsettled_end_fails():
+    time, sense, out, t_en = stepped_wake(lambda since: 0.4, ring=(16, 17, 18, 19))
+    with pytest.raises(SimulationError, match="settle"):
+        model_fit.loop_speed(time, sense, out, t_en)
+
+
+def test_loop_lead_takes_a_bandwidth_for_each_sample():
+    time_us = np.arange(0.0, 5.0, 0.001)
+    deviation = 1e-3 * np.exp(-time_us)
+    single = model_fit.loop_lead(time_us, deviation, 1e6)
+    each = model_fit.loop_lead(time_us, deviation, np.full(time_us.size, 1e6))
+    assert each == pytest.approx(single)
+    with pytest.raises(SimulationError):
+        model_fit.loop_lead(time_us, deviation, np.zeros(time_us.size))

@@ -126,6 +126,15 @@ def fit_parameters(work, header, netlist, high):
         (error_mv[vin],) = require(run, "err_mv")
     gain_error = (error_mv[0.6] - error_mv[0.05]) * 1e-3 / 0.55
 
+    # the loop speed while the floating source of gs_buf settles, as a table over time
+    speed = {}
+    for vin in (0.05, 0.6):
+        folder = work / f"buf_speed_{vin:g}"
+        run = simulate(folder, compose(bench / "buf_speed.sp", {"vin": vin}, header, netlist))
+        (t_en,) = require(run, "t_en_us")
+        time, sense, out = model_fit.read_waveform(folder / "buf_speed.dat", 2)
+        speed[vin], _ = model_fit.loop_speed(time, sense, out, t_en * 1e-6)
+
     # the offset while the floating source of gs_buf settles, as a table over time
     deviations = []
     for vin in (0.05, 0.6):
@@ -138,8 +147,9 @@ def fit_parameters(work, header, netlist, high):
                            or np.max(np.abs(since_us - deviations[0][0])) > 1e-6):
             raise SimulationError("the buf_wake runs do not share a time axis")
         deviation = model_fit.offset_deviation(time, sense, out)
-        # the model's bandwidth is gbw_low at 0.05 V and gbw from 0.3 V up
-        lead = model_fit.loop_lead(since_us, deviation, bandwidth[min(vin, 0.3)])
+        # the model's bandwidth is gbw_low at 0.05 V and gbw from 0.3 V up, times its speed
+        lead = model_fit.loop_lead(since_us, deviation, bandwidth[min(vin, 0.3)] * np.interp(
+            since_us, model_fit.SPEED_KNOTS_US, speed[vin]))
         deviations.append((since_us, deviation, lead))
     band_start = model_fit.follow_start([curve for run in deviations for curve in run[1:]])
     knots, (low, high_level), table_error = model_fit.offset_knots(
@@ -171,7 +181,11 @@ def fit_parameters(work, header, netlist, high):
         parameters[f"off_t{number}"] = time_us
         parameters[f"off_low{number}"] = value_low
         parameters[f"off_high{number}"] = value_high
+    for number, (value_low, value_high) in enumerate(zip(speed[0.05], speed[0.6]), 1):
+        parameters[f"spd_low{number}"] = value_low
+        parameters[f"spd_high{number}"] = value_high
     figures["offset_table_err_mv"] = table_error * 1e3
+    figures["speed_peak"] = float(max(np.max(speed[0.05]), np.max(speed[0.6])))
     figures["turn_on_fit_rms_us"] = turn_on["fit_rms_us"]
     figures["coupling_fit_rms"] = coupling["coupling_rms"]
     figures["i_ref_ua"] = i_ref
@@ -229,9 +243,9 @@ def main():
     (work / "parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "high_range": high,
          "parameters": parameters, "figures": figures}, indent=1))
-    # the offset table stays in parameters.json and the card
+    # the offset and speed tables stay in parameters.json and the card
     for name, value in parameters.items():
-        if not name.startswith("off_"):
+        if not name.startswith(("off_", "spd_")):
             print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -21,6 +21,12 @@ OFFSET_KNOTS = 24  # as many as models/goldcrest_sense.va has
 # V, OUT minus SENSE from its final value, inside which the buffer is taken to follow SENSE
 FOLLOW_BAND = 5e-3
 LEAD_SMOOTHING_US = 0.05
+# Loop speed table: knots in us after EN, as many as models/goldcrest_sense.va has, each
+# read from a SENSE step half a window earlier
+SPEED_KNOTS_US = tuple(0.75 + 0.5 * k for k in range(20))
+SPEED_STEP_V = 0.01
+SPEED_LIMITS = (0.5, 10.0)
+SPEED_SETTLED = 4  # last knots whose mean speed is the settled one
 
 
 class SimulationError(RuntimeError):
@@ -280,8 +286,10 @@ def offset_deviation(time, sense, out, tail=1e-6):
 
 def loop_lead(time_us, deviation, bandwidth_hz):
     """The offset that the model's one-pole buffer must be given for its OUT to follow
-    deviation, which was read on OUT and so already carries the loop's own lag."""
-    if not (math.isfinite(bandwidth_hz) and bandwidth_hz > 0):
+    deviation, which was read on OUT and so already carries the loop's own lag. The
+    bandwidth is one value or one for each sample."""
+    bandwidth_hz = np.asarray(bandwidth_hz, dtype=float)
+    if not (np.all(np.isfinite(bandwidth_hz)) and np.all(bandwidth_hz > 0)):
         raise SimulationError(f"no bandwidth to lead the offset with ({bandwidth_hz})")
     tau_us = 1e6 / (2 * math.pi * bandwidth_hz)
     lead = deviation + tau_us * np.gradient(deviation, time_us)
@@ -344,6 +352,64 @@ def offset_knots(time_us, deviations, start=0, count=OFFSET_KNOTS):
         chosen = sorted(chosen + [worst_index])
     errors = misfit(chosen)
     return time_us[chosen], [curve[chosen] for curve in curves], float(np.max(errors))
+
+
+# BUFFER SPEED DURING THE WAKE
+
+def step_response(time, error, start, end):
+    """Time constant, amplitude and rms misfit of error = c + a exp(-(t - start)/tau) over
+    the window from start to end (seconds)."""
+    window = (time > start + 10e-9) & (time < end - 5e-9)
+    if window.sum() < 10:
+        raise SimulationError(f"too few samples after the step at {start * 1e6:.3f} us")
+    x = time[window] - start
+    y = error[window]
+
+    def misfit(p):
+        return p[0] + p[1] * np.exp(-x / p[2]) - y
+
+    guess = [y[-1], y[0] - y[-1], 0.1e-6]
+    fit = least_squares(misfit, guess, x_scale=[1e-3, 1e-3, 1e-7],
+                        bounds=([-1, -1, 2e-9], [1, 1, 5e-6]))
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    return float(fit.x[2]), float(fit.x[1]), rms
+
+
+def loop_speed(time, sense, out, t_en, knots_us=SPEED_KNOTS_US, step=SPEED_STEP_V):
+    """Speed of the loop at each knot as a multiple of its settled speed.
+
+    SENSE steps by step every 0.5 us from 0.5 us after EN. Each step is fitted with one pole.
+    A window that rings or slews fits badly and takes the value of its neighbours, or of the
+    first good knot before it.
+    """
+    time = np.asarray(time, dtype=float)
+    sense = np.asarray(sense, dtype=float)
+    error = np.asarray(out, dtype=float) - sense
+    jumps = np.nonzero(np.abs(np.diff(sense)) > step / 2)[0]
+    edges = []
+    for index in jumps:
+        if not edges or time[index + 1] - edges[-1] > 0.1e-6:
+            edges.append(time[index + 1])
+    expected = [t_en + (knot - 0.25) * 1e-6 for knot in knots_us]
+    if len(edges) < len(expected) or any(abs(edge - want) > 20e-9 for edge, want
+                                         in zip(edges, expected)):
+        raise SimulationError(f"SENSE steps at {len(edges)} times, not at the "
+                              f"{len(expected)} that the speed table expects")
+    speeds = []
+    for number, edge in enumerate(edges[:len(expected)]):
+        end = min(edges[number + 1] if number + 1 < len(edges) else time[-1], edge + 0.5e-6)
+        tau, amplitude, rms = step_response(time, error, edge, end)
+        good = 0.5 * step < abs(amplitude) < 2 * step and rms < 0.1 * abs(amplitude)
+        speeds.append(1 / (2 * math.pi * tau) if good else math.nan)
+    speeds = np.array(speeds)
+    if np.isnan(speeds[-SPEED_SETTLED:]).any():
+        raise SimulationError("the buffer does not settle to a one-pole step response")
+    settled = float(np.mean(speeds[-SPEED_SETTLED:]))
+    good = ~np.isnan(speeds)
+    index = np.arange(speeds.size)
+    # early windows before the first good one take its value
+    filled = np.interp(index, index[good], speeds[good])
+    return np.clip(filled / settled, *SPEED_LIMITS), settled
 
 
 # AGREEMENT
