@@ -7,7 +7,7 @@ A later reading of the first landing, against its netlists and its signed-off ru
 
 The signed-off first release and the plan of the second release were read once more, the release as a designer reads a finished block and the plan by a reviewer who had only the specification, the plan and the as-built project. That reading found DR26 to DR31, each fixed or recorded as below.
 
-The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit eb594a3, and names the rows that are still open. gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics. Results of DR1 to DR25 that name figures give those of the first release (commit 872e243) where the rows have not moved past them.
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit 2c1424c, and names the rows that are still open. gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics. Results of DR1 to DR25 that name figures give those of the first release (commit 872e243) where the rows have not moved past them.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +174,13 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - minor, functional
      - EN enters through a node with a fast pull-up and a slow release and a Schmitt trigger, so any pulse that moves a clamp holds EN_N high long enough to empty the EN_D ramp and the start timer, and the same node pulls EN_D low first. The EN_D ramp went to five times the VTH filter, which exposed a break-before-make range select in gs_exc (now make-before-break), and the start of V_PR was sped up by a kick from EN_I. An EN-low pulse of 10 ns or more restarts the wake at every corner, and 4 ns or less never does (datasheet).
      - en_pulse_restart (project row, 5 and 50 ns pulses at every corner); open_valid, open_valid_time; wake_overshoot_100u
-     - en_pulse_restart missed at the cold corners with V_PR (0.89 us at sf_cold and 0.29 us at ss_cold for 50 ns, 0 elsewhere) and pending with three attempts; open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
+     - en_pulse_restart met (0 at every corner for 5 and 50 ns, EN_D 0.55 us after OUT at the closest, sf_cold, 50 ns), after a start kick of V_PR with a model that follows it; it had missed at the cold corners without the kick (0.89 us at sf_cold, CI run of eb594a3); open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
    * - DR27
      - The left and right NL-NCM halves had a row each, so M7 and M8, M9 and M10, and M11 and M12 shared no centroid and a gradient across the rows became offset.
      - minor
      - Two cross-coupled rows, each holding half of both halves with the sides swapped in the second row (design note "gs_buf layout"). The pull copies of V_PR are drawn the same way.
      - buffer_error and buffer_error_sweep on the redrawn, extracted buffer
-     - met on the redrawn buffer (buffer_error -9.25 mV at fs_hot, 0.6 V; sweeps 6.91 and -9.70 mV)
+     - met on the redrawn buffer (buffer_error -10.2 mV at fs_hot, 0.6 V; sweeps 7.57 and -10.5 mV)
    * - DR28
      - A flat V_DS7 in millivolts fails the phase margin hot or the rise slew cold with the present buffer (ideal V_PR at x = 4: 56.3 deg at ff_hot with 37.1 mV, 1.80 V/us at ss_cold with 45.1 mV).
      - blocks phase_margin or slew_rise if built as first planned
@@ -192,13 +192,13 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - risks wake_10u and wake_100u; a testbench blind spot
      - The wake testbench checks its final OUT and SENSE against the enabled operating point and prints no wake time beyond 0.1 mV. No noise filter was built, and the noise stretch row keeps this analysis as its pending reason. The fast start of gs_bias was checked to leave VBN within 0.001 mV of its old value.
      - wake_10u and wake_100u at every corner (out_op_mv and sense_op_mv printed)
-     - met (wake_10u worst 5.27 us, wake_100u worst 17.9 us, both differences under 0.001 mV)
+     - met (wake_10u worst 4.81 us, wake_100u worst 17.9 us, both differences under 0.001 mV)
    * - DR30
      - Moving buferr to an operating point would hide the limit cycles that only its transient from power-down caught.
      - risks buffer_error
      - buferr keeps its transient from power-down in every sample, shortened to 16 us with a ripple check. exc and comp, which hold no state, take their mismatch rows from the enabled operating point and a DC sweep, and their wake-up figures moved to the single-run testbenches exc_wake and comp_wake.
      - buffer_error with 30 samples at every corner; the CI time
-     - met (buffer_error at every corner); CI took 14.1 minutes on 8 cores, above the 12 minutes aimed at
+     - met (buffer_error at every corner); CI took 9.2 minutes on 8 cores, under the 12 minutes aimed at, after the DC sweeps were warm-started (design note "CI time")
    * - DR31
      - The V_PR budgets were low: R_PR near 150 kOhm adds about 15 uVrms at OUT, a weak push copy 14 to 25 uVrms more, and the two halves draw about 0.76 uA.
      - minor

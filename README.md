@@ -64,26 +64,26 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of signoff/goldcrest.toml and signoff/gs_buf.toml, started by .ci/run on a clean clone of commit eb594a3 (2026-12-25, 14.1 minutes for the whole of CI on 8 cores, empty HOME). gs_buf ran from its extracted layout (Magic, capacitance only) in both configurations. gs_bias, gs_exc and gs_comp ran from their schematics. signoff prints every row of the channel's configuration as "on the schematic", because three of the four blocks are not drawn, so the source column below names what each testbench contains. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at each corner. The typical column is the worst condition at tt, and the worst column the figure nearest its limit over the five corners.
+Every figure below comes from one whole `signoff run` of signoff/goldcrest.toml and signoff/gs_buf.toml, started by .ci/run on a clean clone of commit 2c1424c (2026-12-25, 9.2 minutes for the whole of CI on 8 cores, empty HOME). gs_buf ran from its extracted layout (Magic, capacitance only) in both configurations. gs_bias, gs_exc and gs_comp ran from their schematics. signoff prints every row of the channel's configuration as "on the schematic", because three of the four blocks are not drawn, so the source column below names what each testbench contains. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at each corner. The typical column is the worst condition at tt, and the worst column the figure nearest its limit over the five corners.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| wake_10u | at most 10 us | 4.75 us | 5.27 us | fs_hot, 5 kOhm | extracted gs_buf, schematic bias, excitation and comparator |
-| wake_100u | at most 25 us | 11.1 us | 17.9 us | fs_hot, 6 kOhm | extracted gs_buf, schematic others |
-| buffer_error | within 12 mV | -7.95 mV | -9.25 mV | fs_hot, 0.6 V | extracted gs_buf, schematic gs_bias |
+| wake_10u | at most 10 us | 3.89 us | 4.81 us | fs_hot, 5 kOhm | extracted gs_buf, schematic bias, excitation and comparator |
+| wake_100u | at most 25 us | 11.2 us | 17.9 us | fs_hot, 6 kOhm | extracted gs_buf, schematic others |
+| buffer_error | within 12 mV | -8.85 mV | -10.2 mV | fs_hot, 0.6 V | extracted gs_buf, schematic gs_bias |
 | exc_10u | within 3 % | 1.94 % | -2.53 % | sf_cold, SENSE at 0.6 V | schematic, operating point |
 | exc_100u | within 3 % | 1.70 % | -2.24 % | sf_cold, SENSE at 0.6 V | schematic, operating point |
 | phase_margin | at least 60 deg | 68.9 deg | 66.9 deg | ff_hot, 5 pF, 0.6 V | extracted gs_buf (both configurations) |
 | slew_rise | at least 2 V/us | 3.12 V/us | 2.34 V/us | ss_cold | extracted gs_buf |
-| slew_fall | at least 2 V/us | 6.94 V/us | 2.70 V/us | fs_hot | extracted gs_buf |
+| slew_fall | at least 2 V/us | 6.93 V/us | 2.70 V/us | fs_hot | extracted gs_buf |
 | power_enabled | at most 44 uW | 30.5 uW | (tt only) | tt | extracted gs_buf, schematic others |
 | pd_current | at most 200 nA | 0.64 nA | 62.4 nA | fs_hot, 1.98 V, 10 uA range | extracted gs_buf, schematic others |
 | open_threshold | 0.8 to 1.0 V | 0.894 to 0.913 V | 0.952 V | fs_hot | schematic, DC sweep |
 | function_tt | func_ok = 1 | 1 | (tt only) | tt | extracted gs_buf, schematic others |
 | function | func_ok = 1 | 1 | 1 at every corner | | extracted gs_buf, schematic others |
-| model_wake | at most 15 % | 4.0 % (10 uA), 2.3 % (100 uA) | 11.6 % | ss_cold, 10 uA range | model against extracted gs_buf, schematic others |
+| model_wake | at most 15 % | 6.0 % (10 uA), 1.9 % (100 uA) | 10.9 % | sf_cold, 10 uA range | model against extracted gs_buf, schematic others |
 | model_function (reported) | none | 1 | 1 at every corner and range | | model |
-| wake_10u_fast (stretch) | at most 3 us | 4.75 us | 5.27 us, missed | fs_hot, 5 kOhm | extracted gs_buf, schematic others |
+| wake_10u_fast (stretch) | at most 3 us | 3.89 us | 4.81 us, missed | fs_hot, 5 kOhm | extracted gs_buf, schematic others |
 | noise (stretch) | at most 100 uVrms | 119 uVrms | 122 uVrms, missed | ff_hot, 60 kOhm | extracted gs_buf, schematic others, from .noise |
 | vds7 (reported) | one to two thermal voltages | 42.2 mV | 32.5 to 51.2 mV | sf_cold to fs_hot | extracted gs_buf |
 
@@ -94,13 +94,13 @@ The project's own rows are in signoff/goldcrest.toml. They cover the comparator 
 | open_valid (EN_D after VTH settles) | at least 0 us | 2.65 us | 1.72 us | sf_cold |
 | open_valid_time (EN to EN_D) | at most 6 us | 4.71 us | 5.56 us | fs_hot |
 | power_open_sensor | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot |
-| buffer_error_sweep_high (most positive error, 0.05 to 0.6 V) | within 12 mV | 6.91 mV | 6.91 mV | tt |
-| buffer_error_sweep_low (most negative error, 0.05 to 0.6 V) | within 12 mV | -7.95 mV | -9.70 mV | fs_hot |
+| buffer_error_sweep_high (most positive error, 0.05 to 0.6 V) | within 12 mV | 7.57 mV | 7.57 mV | tt |
+| buffer_error_sweep_low (most negative error, 0.05 to 0.6 V) | within 12 mV | -8.85 mV | -10.5 mV | fs_hot |
 | step_settling (5 and 50 pF) | at most 20 mV | 2.2 mV | 3.4 mV | fs_hot, 5 pF |
 | overshoot_rise_5p | at most 100 mV | 20 mV | 82 mV | fs_hot |
 | overshoot_fall_5p | at most 100 mV | 76 mV | 81 mV | sf_cold |
 | wake_overshoot_100u (SENSE above its final value) | at most 5 mV | 0 mV | 0 mV | every corner |
-| en_pulse_restart (EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse) | 0 us | 0 us | 0.89 us, missed and pending | sf_cold, 50 ns |
+| en_pulse_restart (EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse) | 0 us | 0 us | 0 us | every corner, 5 and 50 ns |
 | vds7_vt (V_DS7 in thermal voltages) | 1 to 2 | 1.63 | 1.62 to 1.66 | sf_cold to fs_hot |
 | vds7_flat (V_DS7 at -40, 27 and 85 C) | 36.9 to 45.1 mV | 34.1 to 49.9 mV | 32.5 to 51.2 mV, missed and pending | sf_cold at -40 C to fs_hot at 85 C |
 | pair_gmid_m1a (reported) | none | 13.2 to 13.5 | 8.5 to 17.2 | fs_hot at 0.05 V to sf_cold |
@@ -109,12 +109,12 @@ The project's own rows are in signoff/goldcrest.toml. They cover the comparator 
 | wake_exc_peak_100u (reported) | none | 100.3 uA | 100.8 uA | ff_hot, 500 Ohm |
 | ibias_compliance, IBIAS pin voltage (reported) | none | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold |
 | exc_compliance_10u and _100u, SENSE where the excitation is 1 % low (reported) | none | 1.33 and 0.90 V | 1.08 and 0.71 V | fs_hot and ss_cold |
-| buffer_psrr_10hz and _100khz, input 0.3 V (reported) | none | 55.6 and 51.1 dB | 54.6 and 50.1 dB | ff_hot and fs_hot |
-| buffer_fom_s and buffer_fom_l at 20 pF (reported) | none | 0.82 MHz pF/uW and 8.07 (V/us) pF/uW | 0.64 and 4.57 | ff_hot and fs_hot |
+| buffer_psrr_10hz and _100khz, input 0.3 V (reported) | none | 55.6 and 49.7 dB | 54.6 and 49.7 dB | ff_hot and tt |
+| buffer_fom_s and buffer_fom_l at 20 pF (reported) | none | 0.82 MHz pF/uW and 8.06 (V/us) pF/uW | 0.64 and 4.57 | ff_hot and fs_hot |
 
-Power is the VDD pin current less the sensor current. The benches draw the chip's 1 uA reference from VDD through a PMOS mirror, so the reference is part of both the enabled power and the power-down current. V_PR adds about 1.0 uA to the enabled current at tt. The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The excitation and threshold rows take each mismatch sample from the enabled operating point or a DC sweep, because neither block holds state, and their wake-up figures come from the single-run testbenches exc_wake and comp_wake. The buffer-error rows keep a transient from power-down in every sample.
+Power is the VDD pin current less the sensor current. The benches draw the chip's 1 uA reference from VDD through a PMOS mirror, so the reference is part of both the enabled power and the power-down current. V_PR adds about 1.0 uA to the enabled current at tt. The start kick of V_PR couples EN_I, which sits at VDD while the channel is enabled, into the V_PR lines, so the supply rejection at 100 kHz is 49.7 dB at tt against 51.1 dB without the kick, and 49.1 dB against 41.8 dB at 1 MHz (psrr testbench at tt on 2c1424c and on a copy without the kick). The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The excitation and threshold rows take each mismatch sample from the enabled operating point or a DC sweep, because neither block holds state, and their wake-up figures come from the single-run testbenches exc_wake and comp_wake. The buffer-error rows keep a transient from power-down in every sample.
 
-signoff/gs_buf.toml ended SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck or in Magic, an LVS match in netgen (115 devices), phase_margin met at the five corners on the extracted buffer (68.9, 71.1, 66.9, 69.5 and 68.4 deg at 5 pF and 0.6 V at tt, ss_cold, ff_hot, fs_hot and sf_cold), and the layout fault caught. signoff/goldcrest.toml ended SIGNOFF OPEN: all 23 rows of the specification met, the three circuit faults caught, and two project rows missed and listed in signoff/pending (en_pulse_restart and vds7_flat). The two missed stretch rows are printed and gate nothing.
+signoff/gs_buf.toml ended SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck or in Magic, an LVS match in netgen (117 devices), phase_margin met at the five corners on the extracted buffer (68.9, 71.1, 66.9, 69.5 and 68.4 deg at 5 pF and 0.6 V at tt, ss_cold, ff_hot, fs_hot and sf_cold), and the layout fault caught. signoff/goldcrest.toml ended SIGNOFF OPEN: all 23 rows of the specification met, the three circuit faults caught, and one project row missed and listed in signoff/pending (vds7_flat). The two missed stretch rows are printed and gate nothing.
 
 ![Typical wake-up](doc/plots/wake_tt_30k.png)
 
@@ -141,4 +141,4 @@ The project needs these tools on PATH: `signoff` (the sign-off command), ngspice
 
 ## Status
 
-The whole channel works at every corner with the redrawn buffer, whose floating source V_PR holds V_DS7 near 1.63 thermal voltages in both translinear loops. gs_buf is signed off on its own, and the Verilog-A model meets its agreement row at every corner. doc/datasheet.md describes the IP for an integrator. signoff/pending lists the input pair's inversion level, the two missed stretch rows with their figures, en_pulse_restart (the slow start of V_PR at the cold corners), vds7_flat (a V_DS7 flat in millivolts, three attempts recorded) and the finds in files that the project cannot edit. CI took 14.1 minutes on 8 cores, above the 12 minutes aimed at for this release (design note "CI time").
+The whole channel works at every corner with the redrawn buffer, whose floating source V_PR holds V_DS7 near 1.63 thermal voltages in both translinear loops and starts with a kick from EN_I, so an EN-low pulse never leaves OPEN valid on a restarting channel. gs_buf is signed off on its own, and the Verilog-A model, which now carries the buffer's loop speed over the time since EN, meets its agreement row at every corner. doc/datasheet.md describes the IP for an integrator. signoff/pending lists the input pair's inversion level, the two missed stretch rows with their figures, vds7_flat (a V_DS7 flat in millivolts, three attempts recorded), the finds in files that the project cannot edit, and a tool item on reported rows. CI took 9.2 minutes on 8 cores (design note "CI time").

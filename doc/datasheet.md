@@ -48,14 +48,14 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit eb594a3 (2026-12-25, 14.1 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
+Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit 2c1424c (2026-12-25, 9.2 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 4.75 us | 5.27 us | fs_hot, 5 kOhm | layout |
-| Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.1 us | 17.9 us | fs_hot, 6 kOhm | layout |
-| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -7.95 mV | -9.25 mV | fs_hot, 0.6 V | layout |
-| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -7.95 to 6.91 mV | -9.70 mV | fs_hot | layout |
+| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 3.89 us | 4.81 us | fs_hot, 5 kOhm | layout |
+| Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.2 us | 17.9 us | fs_hot, 6 kOhm | layout |
+| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -8.85 mV | -10.2 mV | fs_hot, 0.6 V | layout |
+| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -8.85 to 7.57 mV | -10.5 mV | fs_hot | layout |
 | Excitation against 10 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.94 % | -2.53 % | sf_cold, 0.6 V | schematic |
 | Excitation against 100 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.70 % | -2.24 % | sf_cold, 0.6 V | schematic |
 | Excitation compliance, 1 % below its value at 0.3 V, 10 uA range | | reported | 1.33 V | 1.08 V | fs_hot | schematic |
@@ -63,32 +63,32 @@ Every figure in this section comes from one whole `signoff run` of signoff/goldc
 | Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 68.9 deg | 66.9 deg | ff_hot, 5 pF, 0.6 V | layout |
 | Buffer loop gain at 10 Hz | 20 pF, input 0.05 V | reported | 18.6 dB | 7.1 dB | fs_hot | layout |
 | Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.12 V/us | 2.34 V/us | ss_cold | layout |
-| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.94 V/us | 2.70 V/us | fs_hot | layout |
+| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.93 V/us | 2.70 V/us | fs_hot | layout |
 | Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 20 and 76 mV | 82 and 81 mV | fs_hot and sf_cold | layout |
-| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 51.1 dB | 54.6 and 50.1 dB | ff_hot and fs_hot | layout |
+| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 49.7 dB | 54.6 and 49.7 dB | ff_hot and tt | layout |
 | Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 30.5 uW | (tt only) | | layout |
 | Enabled supply power, sensor open | both wakes | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot | layout |
 | Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.64 nA | 62.4 nA | fs_hot, 1.98 V | layout |
 | Open-sensor threshold | mismatch | 0.8 to 1.0 V | 0.894 to 0.913 V | 0.952 V | fs_hot | schematic |
 | EN to EN_D, after which OPEN is valid | | at most 6 us | 4.71 us | 5.56 us | fs_hot | schematic |
 | EN_D margin after VTH has settled | | at least 0 us | 2.65 us | 1.72 us | sf_cold | schematic |
-| EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse | 10 uA range, 60 kOhm | 0 us | 0 us | 0.89 us, missed | sf_cold, 50 ns | layout |
+| EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse | 10 uA range, 60 kOhm | 0 us | 0 us | 0 us | every corner | layout |
 | IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
 | Whole sequence: wake, read, open sensor, power-down | 30 kOhm and 3 kOhm | func_ok = 1 | 1 | 1 at every corner | | layout |
-| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 4.0 % and 2.3 % | 11.6 % | ss_cold, 10 uA range | model and layout |
+| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 6.0 % and 1.9 % | 10.9 % | sf_cold, 10 uA range | model and layout |
 | Model through the function testbench | each corner's fit, both ranges | reported | 1 | 1 at every corner | | model |
-| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 4.75 us | 5.27 us, missed | fs_hot, 5 kOhm | layout |
+| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 3.89 us | 4.81 us, missed | fs_hot, 5 kOhm | layout |
 | Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 119 uVrms | 122 uVrms, missed | ff_hot | layout |
 | V_DS7 of the NL-NCM | | reported | 42.2 mV | 32.5 to 51.2 mV | sf_cold to fs_hot | layout |
 | V_DS7 in thermal voltages | | 1 to 2 | 1.63 | 1.62 to 1.66 | sf_cold to fs_hot | layout |
 
-The two stretch rows are missed. The wake-up in the 10 uA range is held by the buffer at a 0.05 V input at fs_hot and by the start of V_PR at the cold corners (design notes "Fast start of the bias lines" and "Start of V_PR at wake"), and the noise by the reference diode's noise copied into the sensor (design note "Output noise above the stretch limit"). The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+The two stretch rows are missed. The wake-up in the 10 uA range is held by the buffer at a 0.05 V input at fs_hot (design notes "Fast start of the bias lines" and "Start of V_PR at wake"), and the noise by the reference diode's noise copied into the sensor (design note "Output noise above the stretch limit"). The noise is an estimate from .noise, because ngspice's devices are silent in a transient.
 
 ## Timing
 
-After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.7 to 17.9 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.8 to 17.9 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
 
-An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. At the cold corners EN_D can return up to 0.9 us before OUT has settled again after a 50 ns pulse, so a reading should wait for the wake-up time rather than for EN_D (design note "EN pulses and the restart of gs_bias").
+An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. After a 50 ns pulse at 60 kOhm in the 10 uA range, OUT is back within 0.6 mV 3.2 to 4.6 us after the pulse, and EN_D returns 0.55 to 1.4 us after that, so there OPEN is not valid before OUT has settled again (en_pulse testbench, design notes "EN pulses and the restart of gs_bias" and "Start of V_PR at wake"). With a lower resistance, and in the 100 uA range, OUT can settle after EN_D rises, as in a wake-up from power-down, so a reading should wait for the wake-up time rather than for EN_D.
 
 ![Wake-up, 10 uA range](plots/wake_10u_60k.png)
 
@@ -131,17 +131,17 @@ models/goldcrest_sense.va is a continuous-time Verilog-A model of the whole chan
 xsense VDD VSS IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
 ```
 
-The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a transconductor with separate rise and fall slew limits, a bandwidth that depends on the output level, and an offset line, and the comparator a smooth step at VTH, held low until EN_D. Its equations, its parameters and the runs that fit them are in the design note "Channel model". In CI the model testbench fits every parameter at each corner from the block testbenches on the same netlists and compares the model's wake-up with the extracted transistors' (model_wake above).
+The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a transconductor with separate rise and fall slew limits, a bandwidth that depends on the output level and on the time since EN, and an offset line, and the comparator a smooth step at VTH, held low until EN_D. Its equations, its parameters and the runs that fit them are in the design note "Channel model". In CI the model testbench fits every parameter at each corner from the block testbenches on the same netlists and compares the model's wake-up with the extracted transistors' (model_wake above).
 
 | Corner | 10 uA range, 5 / 60 kOhm (us) | 100 uA range, 0.5 / 6 kOhm (us) | wake_err_pct (10 uA, 100 uA) |
 |---|---|---|---|
-| tt | transistors 4.35 / 4.75, model 4.28 / 4.56 | transistors 8.64 / 11.12, model 8.71 / 11.37 | 4.0 %, 2.3 % |
-| ss_cold | 5.10 / 5.22, model 5.10 / 4.61 | 7.40 / 9.25, model 7.47 / 9.54 | 11.6 %, 3.2 % |
-| ff_hot | 3.88 / 4.12, model 3.97 / 3.94 | 9.73 / 13.39, model 9.80 / 13.47 | 4.3 %, 0.7 % |
-| fs_hot | 5.27 / 5.04, model 5.56 / 4.53 | 12.62 / 17.85, model 13.10 / 18.00 | 10.2 %, 3.8 % |
-| sf_cold | 4.45 / 4.69, model 3.99 / 4.83 | 6.70 / 8.26, model 6.72 / 8.68 | 10.3 %, 5.0 % |
+| tt | transistors 3.32 / 3.89, model 3.39 / 4.12 | transistors 8.73 / 11.21, model 8.78 / 11.43 | 6.0 %, 1.9 % |
+| ss_cold | 4.46 / 3.63, model 4.47 / 4.00 | 7.49 / 9.33, model 7.54 / 9.62 | 10.2 %, 3.1 % |
+| ff_hot | 3.35 / 4.08, model 3.56 / 4.14 | 9.81 / 13.47, model 9.89 / 13.66 | 6.1 %, 1.4 % |
+| fs_hot | 4.81 / 4.50, model 4.66 / 4.59 | 12.70 / 17.94, model 13.11 / 17.91 | 3.2 %, 3.2 % |
+| sf_cold | 3.52 / 4.17, model 3.54 / 3.72 | 6.85 / 8.41, model 6.90 / 8.84 | 10.9 %, 5.1 % |
 
-The table is from the model testbench of the run above (eb594a3), with the transistors on the extracted buffer. Since V_PR was added, the model also carries a table of the buffer offset over the time since EN, fitted from the buf_wake testbench at the same corner (design note "Channel model"). A model wake-up takes under a second of simulation against 14 s or more for the transistors.
+The table is from the model testbench of the run above (2c1424c), with the transistors on the extracted buffer. Since V_PR was added, the model also carries two tables over the time since EN, fitted at the same corner: the buffer offset, from the buf_wake testbench, and the buffer's loop speed as a multiple of its settled speed, from SENSE steps in the buf_speed testbench (design note "Channel model"). The loop runs up to several times faster while V_PR settles. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
 
 Typical parameters (tt, 27 C, `make sweep` on commit 9e06893, the fit that models/gs_channel_tt.spice holds together with its offset table):
 

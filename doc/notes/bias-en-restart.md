@@ -80,4 +80,4 @@ The restart was run at 60 kOhm in the 10 uA range only. In the 100 uA range OUT 
 
 ## With V_PR in gs_buf
 
-The figures above were run with the first-release gs_buf. With the floating source V_PR the buffer settles later at the cold corners, and en_pulse_restart reads 0.92 us at sf_cold and 0.31 us at ss_cold for 50 ns (whole CI run, README). The row is pending, and the attempt to speed the start of V_PR is in "Start of V_PR at wake".
+The figures above were run with the first-release gs_buf. With the floating source V_PR the buffer settled later at the cold corners, and en_pulse_restart read 0.89 us at sf_cold and 0.29 us at ss_cold for 50 ns (CI run of eb594a3). A start kick on the V_PR lines of gs_buf brings OUT back 3.17 to 4.57 us after a 50 ns pulse, and the row reads 0 at every corner again, with EN_D 0.56 us after OUT at sf_cold (design note "Start of V_PR at wake").

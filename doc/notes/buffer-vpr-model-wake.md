@@ -17,4 +17,4 @@ At tt in the 100 uA range the held-SENSE turn-on of the excitation moved by abou
 
 ## Resolution
 
-Both misses are closed. The model now adds an offset that moves with time since EN, taken from a buf_wake testbench that the model testbench runs at the same corner ("Channel model", section "Offset of the floating source at wake"), and the turn-on fit converged at every corner. The start of V_PR itself was made faster by a kick from EN_I ("Start of V_PR at wake"). The figures of the whole run are in the README.
+Both misses are closed. The model now adds an offset that moves with time since EN, taken from a buf_wake testbench that the model testbench runs at the same corner ("Channel model", section "Offset of the floating source at wake"), and the turn-on fit converged at every corner. The start of V_PR itself was made faster by a kick from EN_I ("Start of V_PR at wake"), which the model follows with a loop speed table over the time since EN ("Channel model", section "Loop speed during the wake"). The figures of the whole run are in the README.

@@ -26,7 +26,7 @@ At ss_cold PP did not leave VDD until 2.5 us after EN and settled after about 6 
 
 With the 8/5 kick en_pulse_restart was 0 at every corner for 5 and 50 ns (OUT settled 3.17 us after the pulse and EN_D back at 3.73 us at sf_cold, 3.56 and 4.94 us at ss_cold), and the phase margin on the extracted buffer stayed at 66.9 deg. The whole CI run of commit 6d80c51, which carried the kick, then missed model_wake: 22.5 % at ss_cold in the 10 uA range, with the transistors at 3.63 us and the model at 4.45 us at 60 kOhm. The kick made the transistor loop settle early, while the model's buffer keeps the small-signal bandwidth of the pm testbench (0.5 MHz at 20 pF) and lagged SENSE by 20 mV where the transistors lagged by 2 mV. The model has no term for the faster loop while V_PR is away from its final level (design note "Channel model"). model_wake is a binding row, so the kick was taken out again (commit eb594a3). Without it the model testbench read 11.6 % at worst (ss_cold, 10 uA range).
 
-en_pulse_restart therefore stays pending. Three attempts are recorded: the three-times EN_D ramp (0.43 to 0.76 us on the first-release buffer), the five-times ramp with the make-before-break range select (0 at every corner on the first-release buffer, 0.92 us at sf_cold with V_PR), and this kick (0 at every corner, not kept).
+en_pulse_restart then stood pending after three recorded attempts: the three-times EN_D ramp (0.43 to 0.76 us on the first-release buffer), the five-times ramp with the make-before-break range select (0 at every corner on the first-release buffer, 0.92 us at sf_cold with V_PR), and this kick (0 at every corner, not kept). The kick is now back, with a model that follows it (below).
 
 ## What a model of the kick would need
 
@@ -43,9 +43,23 @@ The settled buffer is as slow as the pm testbench says. A 2 mV step at 0.6 V int
 
 The same waveforms show the buffer ringing while SENSE rises steeply, 1.0 to 1.6 us after EN at ss_cold and 60 kOhm: OUT minus SENSE swings by up to plus and minus 130 mV at about 10 MHz and has died out about 2.2 us after EN. It is there without the kick as well (up to plus and minus 70 mV in the CI run of eb594a3). It ends long before OUT settles and while EN_D still holds OPEN low. We have not analysed it.
 
-A model that follows the kick therefore needs the loop's speed over the time since EN, from a block run with small steps on SENSE during the wake, and the SENSE overshoot. Neither was built, and en_pulse_restart stays pending.
+A model that follows the kick therefore needs the loop's speed over the time since EN, from a block run with small steps on SENSE during the wake.
+
+## The kick with the model's speed table
+
+The 8/5 kick is back in gs_buf (commit fba4118), and the model carries the loop speed over the time since EN, fitted from the new buf_speed testbench (commit 47f843d, design note "Channel model"). The model testbench at the five corners and both ranges then read at most 10.9 % (sf_cold, 10 uA range, 60 kOhm), and en_pulse_restart read 0 at every corner for 5 and 50 ns (`signoff sim signoff/goldcrest.toml en_pulse`, same circuits):
+
+| Corner, 50 ns pulse | OUT back within 0.6 mV | EN_D high again | open_valid_unsettled_us |
+|---|---|---|---|
+| tt | 3.88 us | 4.99 us | 0 |
+| ss_cold | 3.56 us | 4.94 us | 0 |
+| ff_hot | 4.19 us | 5.11 us | 0 |
+| fs_hot | 4.57 us | 5.84 us | 0 |
+| sf_cold | 3.17 us | 3.73 us | 0 |
+
+Times are after the pulse. With 5 ns, EN_D did not drop at ss_cold, fs_hot and sf_cold and OUT never left its band, EN_D dropped for 10 ns at tt with OUT in its band, and at ff_hot OUT settled 4.13 us and EN_D returned 5.00 us after the pulse. The closest margin is 0.56 us at sf_cold. The model still misses the 0.4 mV overshoot of the transistor SENSE, which is why it comes out fast at 60 kOhm at sf_cold.
 
 ## Not covered
 
-- A kick that the model can follow needs a block run that reads the loop's speed over the time since EN, as the channel-model note describes. It was not built.
+- The ringing of the buffer while SENSE rises, described above, was not analysed.
 - PP starts only when PN has crossed the NP threshold. A kick on PP would need a falling edge after the release of its clamp on EN_I, and the buffer has none.

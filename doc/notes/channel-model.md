@@ -9,6 +9,7 @@ models/goldcrest_sense.va is a continuous-time Verilog-A model of the whole chan
 - The excitation is the number of cells on times the current sunk at IBIAS, times (1 + exc_error + exc_slope V(SENSE)). Each group of cells has its own compliance knee, because the range cells pass a switch and leave well before the others (exc_sweep testbench).
 - The buffer is a transconductor into OUT with a tanh current limit, separate rise and fall limits (sr_rise and sr_fall times c_fit), and a bandwidth that moves from gbw_low at 0.05 V to gbw at 0.3 V on OUT. Its offset and gain error are a line through the buffer error at 0.05 and 0.6 V.
 - While the floating source V_PR of gs_buf settles, the buffer offset moves by a few millivolts. A table of 24 knots over the time since EN adds that movement to the offset, interpolated between its values at 0.05 and 0.6 V on SENSE and held at its end values outside the knots.
+- The buffer's transconductance is multiplied by a loop speed table over the time since EN (20 knots from 0.75 to 10.25 us), interpolated between its values at 0.05 and 0.6 V like the offset table. It is 1 once V_PR has settled.
 - The comparator is a smooth step at v_threshold, held low until t_ready.
 - IBIAS sinks the reference only while EN is high, and OUT is clamped to VSS in power-down.
 - SENSE couples into the bias line through the comparator, as described below, and carries a pin capacitance c_sense.
@@ -27,6 +28,7 @@ The model testbench (tools/model_bench.py, bench `model` in signoff/goldcrest.to
 | gbw, gbw_low | pm | closed-loop bandwidth from the loop-gain crossing and the DC loop gain at 20 pF, input at 0.3 and 0.05 V |
 | v_offset, gain_error | buferr | OUT minus input at 0.05 and 0.6 V, nominal |
 | off_t1 to off_t24, off_low1 to off_low24, off_high1 to off_high24 | buf_wake | OUT minus SENSE less its final value, with SENSE driven at 0.05 and 0.6 V from power-down, led by the model's own bandwidth and reduced to knots |
+| spd_low1 to spd_low20, spd_high1 to spd_high20 | buf_speed | one pole fitted to each 10 mV step on SENSE, every 0.5 us from 0.5 us after EN, as a multiple of the settled speed |
 
 The compliance knees, the supply currents (i_quiescent, i_powerdown) and the power-down reset time are typical values and are not refitted at each corner. They do not enter the wake-up.
 
@@ -81,6 +83,16 @@ The largest differences are now at 60 kOhm, where the model is fast by 7 to 12 %
 
 We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) / i_limit), with v_ab taken from that ramp (32.5 mV at ff_hot). At ff_hot the 60 kOhm wake of the model came out 3.88 us against 4.32 us, 10.3 % against 9.2 % without it, so it was not kept. The lag that remains late in the wake is small-signal. At fs_hot, 3 us after EN at 60 kOhm, the model lagged SENSE by 41 mV and decayed with about the 0.37 us that the pm testbench gives (0.43 MHz), while the transistor OUT lagged by 3 mV, of which about 0.3 mV is the V_PR offset. The transistor loop is several times faster in the wake than settled, which fits a larger output-stage current while PP and PN are away from their final levels. A model term for it would need a block run that reads the loop's speed over the time since EN, for example a small SENSE step repeated in the buf_wake testbench. It was not built.
 
+## Loop speed during the wake
+
+The start kick of V_PR (design note "Start of V_PR at wake") made the transistors settle at 60 kOhm sooner than the model could. The buffer is several times faster while V_PR is away from its level. buf_speed, a copy of buf_wake with SENSE stepped by 10 mV every 0.5 us, reads it. In the model testbench at ss_cold with SENSE at 0.6 V (commit 47f843d), the knots 3.75, 4.25, 4.75, 5.25 and 5.75 us after EN read 2.8, 2.3, 1.5, 1.3 and 1.1 times the settled speed of 0.39 MHz, against 0.45 MHz from the pm testbench, and the earlier windows ring or still slew. A scratch copy with 18 steps on the circuits without the kick (commit 07fd503) read 2 to 11 MHz from 1 to 4.5 us after EN, and the settled speed within a microsecond after that, as V_PR reaches its level.
+
+tools/model_fit.py fits each step with c + a exp(-t/tau) over its 0.5 us window. A window that rings or still slews, with a fitted amplitude outside half to twice the step or an rms misfit above a tenth of it, takes the value of the good knots around it, and the early windows take the first good one. The last four knots set the settled speed, and the table is that speed over it, held between 0.5 and 10. The offset table is led by the model's bandwidth times this table.
+
+With the kick and the speed table, `signoff sim signoff/goldcrest.toml model` at the five corners and both ranges (commit 47f843d) read at most 10.9 % (sf_cold, 10 uA range, 60 kOhm, model fast at 3.72 us against 4.17 us), and 10.2 % at ss_cold, where the kick alone had read 22.5 %. The early knots reach the limit of 10 at fs_hot and sf_cold with SENSE at 0.05 V, where the loop rings as OUT comes out of power-down.
+
+Without the table the model's buffer kept the settled bandwidth. Edited by hand into the ss_cold card, a bandwidth of 2.5 MHz throughout gave 3.91 us against 3.63 us for the transistors, and the fitted table gave 4.02 us, so the table alone does not close the gap. The model's SENSE is the rest: it approaches its final value from below, while the transistor SENSE overshoots by 0.4 mV.
+
 ## Results
 
 | Run | Worst wake_err_pct | At |
@@ -90,5 +102,6 @@ We tried a class-AB output in the model, i_limit tanh(gm v_ab sinh(error/v_ab) /
 | model testbench, five corners, both ranges, with V_PR and the offset table (commit f66841a) | 11.7 % | fs_hot, 10 uA range, 60 kOhm |
 | CI, five corners, both ranges, on the redrawn buffer (commit eb594a3) | 11.6 % | ss_cold, 10 uA range |
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C, redrawn buffer (commit 9e06893) | 15.7 % | 85 C, 10 uA range, 60 kOhm (15.4 % at -10 C) |
+| CI, five corners, both ranges, with the start kick and the loop speed table (commit 2c1424c) | 10.9 % | sf_cold, 10 uA range, 60 kOhm |
 
 In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR it is fast at 60 kOhm (see above), and at tt the sweep puts it above 15 % at -10 and 85 C, temperatures that no sign-off corner covers (model 4.01 and 3.96 us against 4.74 and 4.70 us for the transistors). Per corner figures and the typical parameters are in the datasheet.

@@ -75,6 +75,8 @@ The first whole CI run with these decks (commit 07fd503) left exc_compliance_10u
 
 That CI run took 8.9 minutes on 8 cores on a clean clone with an empty HOME, against 14.1 minutes for eb594a3. signoff/goldcrest.toml took 451 s for its rows and 47 s for its faults.
 
+The start kick of V_PR came back with a loop speed table in the model, whose two buf_speed runs at each corner and range add about 20 runs of a few seconds. The whole of CI on a clean clone of 2c1424c (empty HOME, 8 cores) then took 9.2 minutes, with 461 s for the rows of signoff/goldcrest.toml and 51 s for its faults. With the eb594a3 run's ratio of CPU time to wall time (97.5 to 14.1 minutes), a 2-core machine would need about 32 minutes; this is an estimate, not a run.
+
 ## Later blocks
 
 The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
