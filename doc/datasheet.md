@@ -143,16 +143,16 @@ The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a
 
 The table is from the model testbench of the run above (2c1424c), with the transistors on the extracted buffer. Since V_PR was added, the model also carries two tables over the time since EN, fitted at the same corner: the buffer offset, from the buf_wake testbench, and the buffer's loop speed as a multiple of its settled speed, from SENSE steps in the buf_speed testbench (design note "Channel model"). The loop runs up to several times faster while V_PR settles. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
 
-Typical parameters (tt, 27 C, `make sweep` on commit 9e06893, the fit that models/gs_channel_tt.spice holds together with its offset table):
+Typical parameters (tt, 27 C, `make sweep` on commit 2c1424c, the fit that models/gs_channel_tt.spice holds together with its offset and loop speed tables):
 
 | Parameter | 10 uA range | 100 uA range | Meaning |
 |---|---|---|---|
-| t_on, tau_on | 0.53 us, 0.48 us | 1.21 us, 2.05 us | bias turn-on delay and time constant |
-| t_ready, tau_range | 4.71 us | 4.71 us, 0.77 us | EN_D, and the settling of the range cells |
+| t_on, tau_on | 0.60 us, 0.51 us | 1.32 us, 2.03 us | bias turn-on delay and time constant |
+| t_ready, tau_range | 4.71 us | 4.71 us, 0.80 us | EN_D, and the settling of the range cells |
 | exc_error, exc_slope | 0.20 %, -0.13 %/V | 0.20 %, -0.10 %/V | excitation error at 0 V and its slope |
-| k_comp, c_sense | 8.4 /V, 0.55 pF | 1.4 /V, 2.6 pF | comparator coupling into the bias line, SENSE pin capacitance |
+| k_comp, c_sense | 8.2 /V, 0.55 pF | 1.4 /V, 2.6 pF | comparator coupling into the bias line, SENSE pin capacitance |
 | gbw, gbw_low | 0.513 MHz, 0.529 MHz | the same | buffer bandwidth with OUT at 0.3 and 0.05 V |
-| sr_rise, sr_fall | 3.12 V/us, 6.94 V/us | the same | slew into 20 pF |
+| sr_rise, sr_fall | 3.12 V/us, 6.93 V/us | the same | slew into 20 pF |
 | v_offset, gain_error | 2.63 mV, -0.80 % | the same | buffer error line |
 | v_threshold | 0.905 V | the same | open-sensor trip |
 
@@ -160,17 +160,17 @@ The compliance knees, the supply currents and the power-down reset time are typi
 
 ### Model sweep
 
-`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, circuits of commit 9e06893 with gs_buf extracted), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py). All 90 points ran, and none failed.
+`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, circuits of commit 2c1424c with gs_buf extracted), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py). All 90 points ran, and none failed.
 
 | Temperature | OUT at 5 kOhm / 500 Ohm | Against N I R | OUT at 60 kOhm / 6 kOhm | Against N I R | Slowest wake-up, 10 uA / 100 uA | wake_err_pct, 10 uA / 100 uA |
 |---|---|---|---|---|---|---|
-| -40 C | 51.7 mV | +3.5 % | 598.3 mV | -0.28 % | 4.62 / 9.91 us | 10.9 / 3.2 % |
-| -10 C | 52.0 mV | +3.9 % | 598.4 mV | -0.26 % | 4.46 / 10.5 us | 15.4 / 2.9 % |
-| 27 C | 52.3 mV | +4.7 % | 598.6 mV | -0.23 % | 4.56 / 11.4 us | 4.0 / 2.3 % |
-| 55 C | 52.7 mV | +5.4 % | 598.8 mV | -0.19 % | 4.52 / 12.1 us | 4.7 / 1.7 % |
-| 85 C | 53.1 mV | +6.2 % | 599.1 mV | -0.15 % | 4.60 / 12.8 us | 15.7 / 1.0 % |
+| -40 C | 51.7 mV | +3.5 % | 598.3 mV | -0.28 % | 4.17 / 10.1 us | 10.1 / 4.4 % |
+| -10 C | 52.0 mV | +3.9 % | 598.4 mV | -0.26 % | 4.34 / 10.7 us | 8.2 / 4.0 % |
+| 27 C | 52.3 mV | +4.7 % | 598.6 mV | -0.23 % | 4.55 / 11.4 us | 6.0 / 1.9 % |
+| 55 C | 52.7 mV | +5.4 % | 598.8 mV | -0.19 % | 4.71 / 12.1 us | 4.3 / 1.2 % |
+| 85 C | 53.1 mV | +6.2 % | 599.1 mV | -0.15 % | 4.88 / 12.9 us | 4.0 / 0.9 % |
 
-The model testbench compares the model with the transistors at 5 and 60 kOhm (500 Ohm and 6 kOhm in the 100 uA range). At tt and -10 C and 85 C, which no sign-off corner covers, the 10 uA range reads 15.4 % and 15.7 % at 60 kOhm, above the 15 % that model_wake allows at the corners. The model is fast there (4.01 us against 4.74 us at -10 C, 3.96 us against 4.70 us at 85 C), because its buffer misses the late drift of V_PR that holds the transistor OUT out of its band (design note "Channel model"). A chip-level wake time from the model at 60 kOhm should carry that margin.
+The last column is the model testbench's comparison with the transistors at 5 and 60 kOhm (500 Ohm and 6 kOhm in the 100 uA range) at each temperature. Before the loop speed table and the start kick of V_PR (circuits of 9e06893) the sweep read 15.4 % at -10 C and 15.7 % at 85 C in the 10 uA range.
 
 Both ranges read alike, because the buffer's offset line dominates. The +2.4 mV at 50 mV and tt is the buffer's own error at low inputs (buffer_error), which the transistor wake-up shows as well (52.38 mV at 5 kOhm, out_final_mv of the wake testbench at tt in the run above, against 52.38 mV from the model). An integrator who needs better than a few percent at the bottom of a range should calibrate the offset. The sweep uses an ideal sensor resistor with no temperature coefficient, so the temperature curves show the channel alone.
 
