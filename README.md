@@ -118,7 +118,7 @@ signoff/gs_buf.toml ended SIGNOFF PASS in the same run: no DRC error in the kit'
 
 ![Typical wake-up](doc/plots/wake_tt_30k.png)
 
-The plot shows EN, SENSE and OUT for a wake-up at tt in the 10 uA range with 30 kOhm, from the first release (OUT within 0.6 mV after 5.13 us). It was written by `make run` (tools/plot_wake.py, from the wake testbench on the extracted buffer, commit 6335ee0) and was not drawn again for this release. The datasheet curves were drawn again by `make plots` on commit 6872e25, whose circuits are those of the run above.
+The plot shows EN, SENSE and OUT for a wake-up at tt in the 10 uA range with 30 kOhm, from the first release (OUT within 0.6 mV after 5.13 us). It was written by `make run` (tools/plot_wake.py, from the wake testbench on the extracted buffer, commit 6335ee0) and was not drawn again for this release. The datasheet curves were drawn again by `make plots` on commit 2c1424c, whose circuits are those of the run above (the plots read "2c1424c-dirty", because the working tree held the model cards that `make sweep` had just fitted again).
 
 ## Running
 
