@@ -90,7 +90,7 @@ After EN rises the bias lines leave their clamps, the excitation turns on after 
 
 An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. After a 50 ns pulse at 60 kOhm in the 10 uA range, OUT is back within 0.6 mV 3.2 to 4.6 us after the pulse, and EN_D returns 0.55 to 1.4 us after that, so there OPEN is not valid before OUT has settled again (en_pulse testbench, design notes "EN pulses and the restart of gs_bias" and "Start of V_PR at wake"). With a lower resistance, and in the 100 uA range, OUT can settle after EN_D rises, as in a wake-up from power-down, so a reading should wait for the wake-up time rather than for EN_D.
 
-While SENSE rises steeply, about 1 us after EN, the buffer can ring for a few hundred nanoseconds (up to about 100 mV at 10 MHz at ss_cold, 60 kOhm), which shows as spikes on OUT in the curve below. It dies out long before OUT settles and while OPEN is still held low (design note "Start of V_PR at wake").
+While SENSE rises steeply, about 1 us after EN, the buffer can ring for a few hundred nanoseconds (up to about 130 mV at 10 MHz at ss_cold, 60 kOhm), which shows as spikes on OUT in the curve below. It dies out long before OUT settles and while OPEN is still held low (design note "Start of V_PR at wake").
 
 ![Wake-up, 10 uA range](plots/wake_10u_60k.png)
 
