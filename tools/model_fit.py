@@ -379,8 +379,8 @@ def loop_speed(time, sense, out, t_en, knots_us=SPEED_KNOTS_US, step=SPEED_STEP_
     """Speed of the loop at each knot as a multiple of its settled speed.
 
     SENSE steps by step every 0.5 us from 0.5 us after EN. Each step is fitted with one pole.
-    A window that rings or slews fits badly and takes the value of its neighbours, or of the
-    first good knot before it.
+    A window that rings or slews fits badly and takes a value interpolated from the good
+    knots around it, or the first good knot's value if it comes before that knot.
     """
     time = np.asarray(time, dtype=float)
     sense = np.asarray(sense, dtype=float)
