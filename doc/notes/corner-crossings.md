@@ -11,6 +11,30 @@ Outside CI we ran the block testbenches and the whole channel at three crossings
 
 Slow and cold is the sign-off corner ss_cold itself. The bias, buf_op, slew, pm, wake, pd and function testbenches ran at samples 0, and exc, buferr and comp with 30 mismatch samples.
 
+## Circuits of commit 2c1424c
+
+We ran `make crossings` again after the start kick of V_PR came back (clone of commit 2d34392, whose circuits are those of 2c1424c, gs_buf extracted). The nominal step stopped on the missed rows as before, and the mismatch and overshoot runs were started by hand with the Makefile's commands.
+
+| Row | Worst figure | Crossing |
+|---|---|---|
+| wake_10u | 4.36 us | ff_hot_low, 60 kOhm |
+| wake_100u | 14.6 us | fs_hot_high, 6 kOhm |
+| buffer_error | -9.88 mV | ff_hot_low, 0.6 V |
+| exc_10u, exc_100u | -2.41 %, -2.14 % | ss_cold_fastrc, SENSE at 0.6 V |
+| phase_margin | 66.8 deg | fs_hot_high, 5 pF, 0.6 V |
+| slew_rise, slew_fall | 2.90, 3.97 V/us | ss_cold_fastrc, fs_hot_high |
+| pd_current | 62.4 nA | fs_hot_high |
+| open_threshold | 0.857 V | ff_hot_low |
+| open_valid | 1.83 us | ss_cold_fastrc |
+| open_valid_time | 5.89 us | ff_hot_slowrc |
+| power_open_sensor | 25.0 uW | fs_hot_high |
+| overshoot_rise_5p | 107.4 mV, missed | fs_hot_high |
+| overshoot_fall_5p | 83.2 mV | ss_cold_fastrc |
+| wake_overshoot_100u | 0 mV | all four |
+| function | func_ok = 1 | all four |
+
+The kick took the 10 uA wake-up at ss_cold_fastrc from 5.07 us to 4.31 us (5 kOhm) and 3.64 us (60 kOhm). vds7_vt read 1.71 at worst (ff_hot_slowrc) and vds7_flat 52.8 mV there at 85 C. The rising overshoot at fs_hot_high read 94 to 140 mV over 30 mismatch samples (mean 111 mV, sigma 11 mV). The kick devices add to the netlist, so the samples are a different draw from those below.
+
 ## Circuits of commit eb594a3
 
 This release added the crossing fs_hot_high (slow NMOS and fast PMOS at 1.98 V, 85 C, low R and C), where the class-AB boost of a 5 pF step is strongest, and the slew_load, exc_wake and comp_wake testbenches to the nominal runs. We ran `make crossings` once on a clean clone of commit eb594a3, with gs_buf extracted. The nominal step stops with an error because rows miss at the crossings, so the mismatch runs and the 30-sample overshoot run were then started by hand with the same commands as the Makefile.
