@@ -10,7 +10,7 @@ The script reads every device of spice/gs_buf.spice with its nets, W and L, and 
 
 ## Floorplan
 
-The core is 43.5 by 165.4 um (signoff gives 7199 um2). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
+The core is 44.2 by 175.9 um (signoff gives 7692 um2; 43.5 by 165.4 um without the kick devices, commit eb594a3). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
 
 | Region | Row, bottom up | Devices, left to right |
 |---|---|---|
@@ -18,8 +18,8 @@ The core is 43.5 by 165.4 um (signoff gives 7199 um2). The first release, withou
 | n-well (V_PR) | ptat_diode | PD, MFC |
 | n-well (V_PR) | ptat_mirror | MF, MPA, MPB, MPC, then SPX, SPP |
 | p-substrate | resistors | R_P units 1 and 2, R_PR1, R_PR2, R_P units 3 and 4, each as six strips in series |
-| p-substrate | ptat | SPA, ND, then MB/MA/MB with a dummy at each end, then SPN |
-| p-substrate | pull_mirror | NP (two units) |
+| p-substrate | ptat | SPA, ND, then MB/MA/MB with a dummy at each end, then SPN, KPA |
+| p-substrate | pull_mirror | NP (two units), then KPN |
 | p-substrate | pull1, pull2 | PULL1 and PULL2, cross-coupled (below) |
 | p-substrate | output | MBN, MBA, MBB, SBL, then M5/M6 interdigitated with a dummy at each end, then DA2, MC6, SOUT, SCS |
 | p-substrate | ncm1, ncm2 | both NL-NCM halves, cross-coupled (below) |
@@ -91,21 +91,21 @@ The wiring capacitance below is the sum of every capacitor that Magic extracts o
 
 | Node | First release | Redrawn with V_PR | Largest parts now |
 |---|---|---|---|
-| A1 | 36.5 fF | 36.1 fF | VSS 10.7, VDD 5.5, G1 2.3 |
-| A2 | 41.0 fF | 43.6 fF | VSS 12.5, VDD 5.7, G2 3.6 |
-| D1 | 48.6 fF | 47.6 fF | VSS 13.8, G1 6.1, D2 5.7 |
-| D2 | 49.6 fF | 48.6 fF | VSS 11.2, G2 6.0, D1 5.7 |
-| G1 | (D1) | 38.7 fF | VSS 9.3, D1 6.1, C1 4.6 |
-| G2 | (D2) | 41.5 fF | VSS 9.9, D2 6.0, C2 4.7 |
-| G34 | 33.6 fF | 35.3 fF | VDD 13.9, OUT 6.9, VBT 3.0 |
-| CS | 38.2 fF | 40.7 fF | INP 7.7, VDD 6.1, D2 3.3 |
-| OUT | 46.9 fF | 48.5 fF | VDD 9.6, VSS 9.5, EN_N 8.5 |
+| A1 | 36.5 fF | 36.0 fF | VSS 10.7, VDD 5.5, G1 2.3 |
+| A2 | 41.0 fF | 43.5 fF | VSS 12.5, VDD 5.7, G2 3.5 |
+| D1 | 48.6 fF | 48.9 fF | VSS 14.4, G1 6.7, D2 5.7 |
+| D2 | 49.6 fF | 49.9 fF | VSS 11.5, G2 6.5, D1 5.7 |
+| G1 | (D1) | 39.8 fF | VSS 9.7, D1 6.7, C1 4.6 |
+| G2 | (D2) | 42.6 fF | VSS 10.3, D2 6.5, C2 4.6 |
+| G34 | 33.6 fF | 35.1 fF | VDD 14.0, OUT 7.0, VBT 2.9 |
+| CS | 38.2 fF | 40.5 fF | INP 7.7, VDD 6.1, D2 3.3 |
+| OUT | 46.9 fF | 48.5 fF | VDD 9.7, VSS 9.5, EN_N 8.5 |
 | C1 | 26.6 fF | 22.7 fF | VSS 5.8, G1 4.6, C2 3.4 |
-| PN | | 53.4 fF | VSS 28.6, PX 5.4, PP 4.8 |
-| PP | | 35.1 fF | VDD 17.5, VSS 5.1, PN 4.8 |
-| PS | | 14.3 fF | VSS 4.5, PN 2.7, PX 2.0 |
+| PN | | 61.4 fF | VSS 32.9, PP 6.3, PX 5.5 |
+| PP | | 37.6 fF | VDD 17.5, PN 6.3, VSS 5.7 |
+| PS | | 14.8 fF | VSS 4.7, PN 2.7, PA 2.1 |
 
-The redrawn column comes from `signoff extract signoff/goldcrest.toml gs_buf` on commit eb594a3, the first from the first release's run. In the first release the M11 and M12 gates were D1 and D2 themselves. A2 carries 7 fF more than A1, mostly the ceiling diode DA2 and its wiring in the output row and the E6 track beside it. The first drawing of the cross-coupled rows put the PA and PX risers beside the A1 and A2 risers, which added 3.8 fF to each node; the B1 and B2 risers now stand there instead, because B1 and B2 are low-impedance nodes and their risers are short.
+The redrawn column comes from `signoff extract signoff/goldcrest.toml gs_buf` on commit 2d34392 (circuits of 2c1424c, with the start kick of V_PR), the first from the first release's run. PN carries 8 fF more wiring than without the kick (eb594a3), because the NP row now also holds the kick device KPN. In the first release the M11 and M12 gates were D1 and D2 themselves. A2 carries 7 fF more than A1, mostly the ceiling diode DA2 and its wiring in the output row and the E6 track beside it. The first drawing of the cross-coupled rows put the PA and PX risers beside the A1 and A2 risers, which added 3.8 fF to each node; the B1 and B2 risers now stand there instead, because B1 and B2 are low-impedance nodes and their risers are short.
 
 The MIM capacitance itself is a device (two sky130_fd_pr__cap_mim_m3_1 in the extracted netlist) and is not in the table. The node-A wiring is about four times its 10 fF estimate. A1 lost 4.7 fF with DA1, while A2, which kept its diode, is unchanged. OUT carries 14 fF more than on the earlier layout, from the plates, the bar and the strap, mostly to VDD and to G34 under the strap. Each shared M11 and M12 drain gives its two devices 1.11 um2 and 6.37 um of junction each, against 1.74 um2 and 12.58 um in the schematic, which pays back part of the wiring.
 
@@ -143,17 +143,18 @@ On today's netlist the final layout, with the MIM capacitors added, gives 36.5 f
 
 ## Results
 
-The whole `signoff run signoff/gs_buf.toml` of CI on commit eb594a3 (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS.
+The whole `signoff run signoff/gs_buf.toml` of CI on commit 2c1424c (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS, as it did on eb594a3 without the kick devices.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
-| lvs | match in netgen, 115 devices and 8 ports |
+| lvs | match in netgen, 117 devices and 8 ports (115 without the kick devices) |
 | phase_margin | at least 66.9 deg, worst at ff_hot, 5 pF, 0.6 V |
 | faults | pair_fill_live caught by lvs |
 
 | pm_deg at 5 pF and 0.6 V | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
+| redrawn with V_PR and the start kick, extracted (2c1424c) | 68.9 | 71.1 | 66.9 | 69.5 | 68.4 |
 | redrawn with V_PR, extracted (eb594a3) | 68.9 | 71.1 | 66.9 | 69.5 | 68.4 |
 | first release, extracted (872e243) | 69.0 | 71.3 | 67.0 | 69.7 | 69.3 |
 | first release, schematic | 71.3 | 73.4 | 69.3 | 71.6 | 71.9 |
