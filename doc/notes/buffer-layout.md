@@ -10,7 +10,7 @@ The script reads every device of spice/gs_buf.spice with its nets, W and L, and 
 
 ## Floorplan
 
-The core is 44.2 by 175.9 um (signoff gives 7692 um2; 43.5 by 165.4 um without the kick devices, commit eb594a3). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
+The core is 44.2 by 175.9 um (signoff gives 7780 um2; 43.5 by 165.4 um and 7199 um2 without the kick devices, commit eb594a3). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
 
 | Region | Row, bottom up | Devices, left to right |
 |---|---|---|
