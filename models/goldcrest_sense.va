@@ -121,12 +121,6 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
     parameter real off_high23 = 0;
     parameter real off_high24 = 0;
 
-    // COMPARATOR
-    parameter real v_threshold = 0.9;    // SENSE level that asserts OPEN (V)
-    parameter real v_step = 5e-3;        // width of the comparator step (V)
-    parameter real r_open = 1e3;         // OPEN output resistance (Ohm)
-
-    // SUPPLY
     // Loop speed of the buffer over the time since EN, as a multiple of its settled speed, at
     // knots 0.75, 1.25, ... 10.25 us after EN, with SENSE at 0.05 V (low) and 0.6 V (high).
     parameter real spd_low1 = 1;
@@ -169,6 +163,13 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
     parameter real spd_high18 = 1;
     parameter real spd_high19 = 1;
     parameter real spd_high20 = 1;
+
+    // COMPARATOR
+    parameter real v_threshold = 0.9;    // SENSE level that asserts OPEN (V)
+    parameter real v_step = 5e-3;        // width of the comparator step (V)
+    parameter real r_open = 1e3;         // OPEN output resistance (Ohm)
+
+    // SUPPLY
     parameter real i_quiescent = 16e-6;  // enabled supply current less the sensor's (A)
     parameter real i_powerdown = 1e-9;   // power-down supply current (A)
 
@@ -210,15 +211,11 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
         end
     endfunction
 
-`define SPEED(before, here, after, low, high) \
+// adds the knot at here to the running sums sum_low and sum_high of a table
+`define KNOT(sum_low, sum_high, before, here, after, low, high) \
         weight = hat(since, before, here, after); \
-        speed_low = speed_low + weight * low; \
-        speed_high = speed_high + weight * high;
-
-`define KNOT(before, here, after, low, high) \
-        weight = hat(since, before, here, after); \
-        dev_low = dev_low + weight * low; \
-        dev_high = dev_high + weight * high;
+        sum_low = sum_low + weight * low; \
+        sum_high = sum_high + weight * high;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -262,56 +259,56 @@ module gs_channel(VDD, VSS, IBIAS, EN, RANGE, SENSE, OUT, OPEN);
         since = V(clock);
         dev_low = 0;
         dev_high = 0;
-        `KNOT(-1e6, off_t1, off_t2, off_low1, off_high1)
-        `KNOT(off_t1, off_t2, off_t3, off_low2, off_high2)
-        `KNOT(off_t2, off_t3, off_t4, off_low3, off_high3)
-        `KNOT(off_t3, off_t4, off_t5, off_low4, off_high4)
-        `KNOT(off_t4, off_t5, off_t6, off_low5, off_high5)
-        `KNOT(off_t5, off_t6, off_t7, off_low6, off_high6)
-        `KNOT(off_t6, off_t7, off_t8, off_low7, off_high7)
-        `KNOT(off_t7, off_t8, off_t9, off_low8, off_high8)
-        `KNOT(off_t8, off_t9, off_t10, off_low9, off_high9)
-        `KNOT(off_t9, off_t10, off_t11, off_low10, off_high10)
-        `KNOT(off_t10, off_t11, off_t12, off_low11, off_high11)
-        `KNOT(off_t11, off_t12, off_t13, off_low12, off_high12)
-        `KNOT(off_t12, off_t13, off_t14, off_low13, off_high13)
-        `KNOT(off_t13, off_t14, off_t15, off_low14, off_high14)
-        `KNOT(off_t14, off_t15, off_t16, off_low15, off_high15)
-        `KNOT(off_t15, off_t16, off_t17, off_low16, off_high16)
-        `KNOT(off_t16, off_t17, off_t18, off_low17, off_high17)
-        `KNOT(off_t17, off_t18, off_t19, off_low18, off_high18)
-        `KNOT(off_t18, off_t19, off_t20, off_low19, off_high19)
-        `KNOT(off_t19, off_t20, off_t21, off_low20, off_high20)
-        `KNOT(off_t20, off_t21, off_t22, off_low21, off_high21)
-        `KNOT(off_t21, off_t22, off_t23, off_low22, off_high22)
-        `KNOT(off_t22, off_t23, off_t24, off_low23, off_high23)
-        `KNOT(off_t23, off_t24, 1e6, off_low24, off_high24)
+        `KNOT(dev_low, dev_high, -1e6, off_t1, off_t2, off_low1, off_high1)
+        `KNOT(dev_low, dev_high, off_t1, off_t2, off_t3, off_low2, off_high2)
+        `KNOT(dev_low, dev_high, off_t2, off_t3, off_t4, off_low3, off_high3)
+        `KNOT(dev_low, dev_high, off_t3, off_t4, off_t5, off_low4, off_high4)
+        `KNOT(dev_low, dev_high, off_t4, off_t5, off_t6, off_low5, off_high5)
+        `KNOT(dev_low, dev_high, off_t5, off_t6, off_t7, off_low6, off_high6)
+        `KNOT(dev_low, dev_high, off_t6, off_t7, off_t8, off_low7, off_high7)
+        `KNOT(dev_low, dev_high, off_t7, off_t8, off_t9, off_low8, off_high8)
+        `KNOT(dev_low, dev_high, off_t8, off_t9, off_t10, off_low9, off_high9)
+        `KNOT(dev_low, dev_high, off_t9, off_t10, off_t11, off_low10, off_high10)
+        `KNOT(dev_low, dev_high, off_t10, off_t11, off_t12, off_low11, off_high11)
+        `KNOT(dev_low, dev_high, off_t11, off_t12, off_t13, off_low12, off_high12)
+        `KNOT(dev_low, dev_high, off_t12, off_t13, off_t14, off_low13, off_high13)
+        `KNOT(dev_low, dev_high, off_t13, off_t14, off_t15, off_low14, off_high14)
+        `KNOT(dev_low, dev_high, off_t14, off_t15, off_t16, off_low15, off_high15)
+        `KNOT(dev_low, dev_high, off_t15, off_t16, off_t17, off_low16, off_high16)
+        `KNOT(dev_low, dev_high, off_t16, off_t17, off_t18, off_low17, off_high17)
+        `KNOT(dev_low, dev_high, off_t17, off_t18, off_t19, off_low18, off_high18)
+        `KNOT(dev_low, dev_high, off_t18, off_t19, off_t20, off_low19, off_high19)
+        `KNOT(dev_low, dev_high, off_t19, off_t20, off_t21, off_low20, off_high20)
+        `KNOT(dev_low, dev_high, off_t20, off_t21, off_t22, off_low21, off_high21)
+        `KNOT(dev_low, dev_high, off_t21, off_t22, off_t23, off_low22, off_high22)
+        `KNOT(dev_low, dev_high, off_t22, off_t23, off_t24, off_low23, off_high23)
+        `KNOT(dev_low, dev_high, off_t23, off_t24, 1e6, off_low24, off_high24)
         level = min(max((V(SENSE, VSS) - 0.05) / 0.55, 0), 1);
 
         // LOOP SPEED TABLE
         // held at its first knot before 0.75 us and at its last after 10.25 us
         speed_low = 0;
         speed_high = 0;
-        `SPEED(-1e6, 0.75, 1.25, spd_low1, spd_high1)
-        `SPEED(0.75, 1.25, 1.75, spd_low2, spd_high2)
-        `SPEED(1.25, 1.75, 2.25, spd_low3, spd_high3)
-        `SPEED(1.75, 2.25, 2.75, spd_low4, spd_high4)
-        `SPEED(2.25, 2.75, 3.25, spd_low5, spd_high5)
-        `SPEED(2.75, 3.25, 3.75, spd_low6, spd_high6)
-        `SPEED(3.25, 3.75, 4.25, spd_low7, spd_high7)
-        `SPEED(3.75, 4.25, 4.75, spd_low8, spd_high8)
-        `SPEED(4.25, 4.75, 5.25, spd_low9, spd_high9)
-        `SPEED(4.75, 5.25, 5.75, spd_low10, spd_high10)
-        `SPEED(5.25, 5.75, 6.25, spd_low11, spd_high11)
-        `SPEED(5.75, 6.25, 6.75, spd_low12, spd_high12)
-        `SPEED(6.25, 6.75, 7.25, spd_low13, spd_high13)
-        `SPEED(6.75, 7.25, 7.75, spd_low14, spd_high14)
-        `SPEED(7.25, 7.75, 8.25, spd_low15, spd_high15)
-        `SPEED(7.75, 8.25, 8.75, spd_low16, spd_high16)
-        `SPEED(8.25, 8.75, 9.25, spd_low17, spd_high17)
-        `SPEED(8.75, 9.25, 9.75, spd_low18, spd_high18)
-        `SPEED(9.25, 9.75, 10.25, spd_low19, spd_high19)
-        `SPEED(9.75, 10.25, 1e6, spd_low20, spd_high20)
+        `KNOT(speed_low, speed_high, -1e6, 0.75, 1.25, spd_low1, spd_high1)
+        `KNOT(speed_low, speed_high, 0.75, 1.25, 1.75, spd_low2, spd_high2)
+        `KNOT(speed_low, speed_high, 1.25, 1.75, 2.25, spd_low3, spd_high3)
+        `KNOT(speed_low, speed_high, 1.75, 2.25, 2.75, spd_low4, spd_high4)
+        `KNOT(speed_low, speed_high, 2.25, 2.75, 3.25, spd_low5, spd_high5)
+        `KNOT(speed_low, speed_high, 2.75, 3.25, 3.75, spd_low6, spd_high6)
+        `KNOT(speed_low, speed_high, 3.25, 3.75, 4.25, spd_low7, spd_high7)
+        `KNOT(speed_low, speed_high, 3.75, 4.25, 4.75, spd_low8, spd_high8)
+        `KNOT(speed_low, speed_high, 4.25, 4.75, 5.25, spd_low9, spd_high9)
+        `KNOT(speed_low, speed_high, 4.75, 5.25, 5.75, spd_low10, spd_high10)
+        `KNOT(speed_low, speed_high, 5.25, 5.75, 6.25, spd_low11, spd_high11)
+        `KNOT(speed_low, speed_high, 5.75, 6.25, 6.75, spd_low12, spd_high12)
+        `KNOT(speed_low, speed_high, 6.25, 6.75, 7.25, spd_low13, spd_high13)
+        `KNOT(speed_low, speed_high, 6.75, 7.25, 7.75, spd_low14, spd_high14)
+        `KNOT(speed_low, speed_high, 7.25, 7.75, 8.25, spd_low15, spd_high15)
+        `KNOT(speed_low, speed_high, 7.75, 8.25, 8.75, spd_low16, spd_high16)
+        `KNOT(speed_low, speed_high, 8.25, 8.75, 9.25, spd_low17, spd_high17)
+        `KNOT(speed_low, speed_high, 8.75, 9.25, 9.75, spd_low18, spd_high18)
+        `KNOT(speed_low, speed_high, 9.25, 9.75, 10.25, spd_low19, spd_high19)
+        `KNOT(speed_low, speed_high, 9.75, 10.25, 1e6, spd_low20, spd_high20)
         speed = speed_low + level * (speed_high - speed_low);
 
         // BUFFER
