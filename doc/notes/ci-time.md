@@ -77,7 +77,7 @@ That CI run took 8.9 minutes on 8 cores on a clean clone with an empty HOME, aga
 
 The start kick of V_PR came back with a loop speed table in the model, whose two buf_speed runs at each corner and range add about 20 runs of a few seconds. The whole of CI on a clean clone of 2c1424c (empty HOME, 8 cores) then took 9.2 minutes, with 461 s for the rows of signoff/goldcrest.toml and 51 s for its faults. With the eb594a3 run's ratio of CPU time to wall time (97.5 to 14.1 minutes), a 2-core machine would need about 32 minutes; this is an estimate, not a run.
 
-A last run on a clean clone of 46fb440, whose changes after 2c1424c are documents, plots, the typical model cards and pending text, took 9.7 minutes with the same table of figures.
+A last run on a clean clone of 46fb440, whose changes after 2c1424c are documents, plots, the typical model cards and pending text, took 9.7 minutes with the same table of figures. After the model's two tables were given one macro (commit 037d4b3, the same model waveforms to the last byte), a run on a clean clone of that commit took 9.2 minutes, again with the same table.
 
 ## Later blocks
 
