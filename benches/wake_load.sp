@@ -24,7 +24,7 @@ xdut VDD 0 IBIAS EN RANGE SENSE OUT OPEN goldcrest_sense
 
 .control
 save v(en) v(sense) v(out)
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 50n
 linearize v(en) v(sense) v(out)
 
 let enhigh = v(en) gt (vsupply/2)

@@ -64,6 +64,9 @@ MIM_VIA = 140              # capm beyond via3
 MIM_SPACE = 1340           # capm to unrelated met3 (capm.2b_a, Magic capm.11)
 MIM_APART = 1480           # capm to capm, so that the plates keep capm.2b
 PLATE_BAR = 1000           # met3 bar that joins the bottom plates
+LIP_VIA_GAP = 300          # capm to the via3 on the lip of a bottom plate (capm.5)
+LIP = 600                  # met3 of a bottom plate below its capm, under its via3
+TOP_ROW_GAP = 600          # top ring bar to the capacitor row above the block
 STRAP = 600
 WIDE_SPACE = 400           # met3 beside a plate over 3 um wide
 METAL3_SPACE = 300
@@ -232,6 +235,10 @@ RISERS = {
 # its net, or, for a net with no riser, onto its track at this fraction of the inner width.
 MIM_DROPS = {}
 
+# The bypass capacitors of R_PR stand in a row above the block, where no riser runs, and both of
+# their plates drop in met4 onto the risers of their nets.
+TOP_MIMS = ["xcb1", "xcb2"]
+
 NODE_A = {"A1", "A2"}
 
 PORTS = ["VDD", "VSS", "VBT", "EN_I", "EN_N", "INP", "INN", "OUT"]
@@ -264,6 +271,7 @@ class Layout:
         self.stubs = {}        # channel -> list of (x, net, y, direction)
         self.tracks = {}       # channel -> {net: y}
         self.channels = []     # bottom-up channel names
+        self.drops = []        # met4 drops of MIM plates: (x, bottom, top, net)
 
     def box(self, layer, x0, y0, x1, y1):
         if self.mirror is not None:
@@ -640,7 +648,12 @@ def build():
     draw_channels(layout, right_bar)
     risers = plan_risers(layout, inner_x0, inner_width)
     pair_top = [block["bar"] for block in pmos_blocks if block["name"].startswith("pair")][-1]
-    draw_mims(layout, capacitors, risers, pair_top, inner_x0, inner_width)
+    draw_mims(layout, [cap for cap in capacitors if cap.name not in TOP_MIMS], risers, pair_top,
+              inner_x0, inner_width)
+    top_floor = bars[2][1][-1] + BAR + TOP_ROW_GAP
+    draw_top_mims(layout, [cap for cap in capacitors if cap.name in TOP_MIMS], risers, top_floor,
+                  inner_x0, inner_width)
+    check_drops(layout)
     draw_risers(layout, risers)
 
     # supply labels on the left ring bars
@@ -850,10 +863,61 @@ def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
         if item["pad"]:
             layout.box(MET3, *item["pad"])
             layout.cut(VIA2_CUT, x, item["land_y"], VIA2)
-    drops = sorted((item["drop_x"], item["land_y"], item["capm"][1]) for item in placed)
-    for (x_a, low_a, high_a), (x_b, low_b, high_b) in zip(drops, drops[1:]):
-        if x_b - x_a < 2 * half_metal4 + 300 and low_a < high_b and low_b < high_a:
-            sys.exit("two MIM drops too close in met4")
+        layout.drops.append((x, item["land_y"], via_y, item["cap"].top))
+
+
+def draw_top_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
+    """MIM capacitors in a row above the block. The top plate drops through a via3 at the bottom
+    edge of its capm, and the bottom plate through a via3 on a lip of met3 below the capm."""
+    half_metal4 = VIA3 // 2 + VIA3_METAL
+    margin = MIM_VIA + VIA3 // 2
+    y0 = floor + LIP
+    lip_via_y = y0 - LIP_VIA_GAP - VIA3 // 2
+    placed = []
+    for cap in capacitors:
+        missing = [net for net in (cap.top, cap.bottom) if net not in risers]
+        if missing:
+            sys.exit(f"{cap.name}: net {missing[0]} has no riser")
+        top_x, bottom_x = risers[cap.top]["x"], risers[cap.bottom]["x"]
+        if abs(top_x - bottom_x) < 2 * half_metal4 + 300:
+            sys.exit(f"{cap.name}: the risers of {cap.top} and {cap.bottom} are too close for two drops")
+        centre = snap((top_x + bottom_x - cap.width) / 2)
+        for step in range(0, 20000, GRID):
+            candidates = [(x0, y0, x0 + cap.width, y0 + cap.length)
+                          for x0 in (centre - step, centre + step)]
+            legal = [capm for capm in candidates
+                     if capm[0] + margin <= top_x <= capm[2] - margin
+                     and capm[0] + half_metal4 <= bottom_x <= capm[2] - half_metal4
+                     and capm[0] - MIM_PLATE >= inner_x0
+                     and capm[2] + MIM_PLATE <= inner_x0 + inner_width
+                     and all(gap(capm, other) >= MIM_APART for other in placed)]
+            if legal:
+                break
+        else:
+            sys.exit(f"{cap.name}: no place in the row above the block")
+        capm = legal[0]
+        placed.append(capm)
+        layout.box(CAPM, *capm)
+        layout.box(MET3, capm[0] - MIM_PLATE, floor, capm[2] + MIM_PLATE, capm[3] + MIM_PLATE)
+        for net, x, via_y in ((cap.top, top_x, y0 + margin), (cap.bottom, bottom_x, lip_via_y)):
+            land_y = max(risers[net]["ys"])
+            layout.cut(VIA3_CUT, x, via_y, VIA3)
+            layout.cut(VIA3_CUT, x, land_y, VIA3)
+            layout.box(MET4, x - half_metal4, land_y - half_metal4, x + half_metal4,
+                       via_y + half_metal4)
+            layout.drops.append((x, land_y, via_y, net))
+
+
+def check_drops(layout):
+    """Met4 drops of different nets keep the met4 spacing where they run side by side."""
+    half_metal4 = VIA3 // 2 + VIA3_METAL
+    drops = sorted(layout.drops)
+    for index, (x_a, low_a, high_a, net_a) in enumerate(drops):
+        for x_b, low_b, high_b, net_b in drops[index + 1:]:
+            if x_b - x_a >= 2 * half_metal4 + 300:
+                break
+            if net_a != net_b and low_a < high_b + half_metal4 and low_b < high_a + half_metal4:
+                sys.exit(f"MIM drops of {net_a} and {net_b} too close in met4")
 
 
 def draw_risers(layout, risers):

@@ -118,7 +118,7 @@ xda2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 l=4.5 w=0.84 nf=1 ad=0.2436 as=0.2436
 * and into C1 (falling edge, pulls A1 down through M11A). Node A then turns before OUT reaches its
 * target, so the overshoot at 5 pF stays small while a 20 pF load, which slews four times slower,
 * keeps most of its drive. Bottom plates on OUT.
-xcd2 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 ; about 92 fF, up from 88 fF because x = 2 halves the M12 that it acts through
+xcd2 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 ; about 82 fF, with the R_PR bypass it acts on the M12 gates at once
 xcc1 C1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 167 fF
 
 * FLOATING SOURCE V_PR
@@ -127,6 +127,10 @@ xcc1 C1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 167 fF
 * end, so M9B and M10B carry the pair current alone.
 xrpr1 G1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=115 ; about 115 kOhm, kept low for noise
 xrpr2 G2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=115
+* R_PR bypass. Without it the M11 and M12 gates follow D1 and D2 through R_PR and their own
+* capacitance, and after a wake into 5 pF the lagging V_PR held OUT in a limit cycle.
+xcb1 G1 D1 sky130_fd_pr__cap_mim_m3_1 w=16 l=9.4 ; about 0.3 pF, several times the gate capacitance
+xcb2 G2 D2 sky130_fd_pr__cap_mim_m3_1 w=16 l=9.4
 
 * PTAT CELL
 * MA and the four MB units carry the same I_a, so PS sits at the gate-voltage difference of a
