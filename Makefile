@@ -90,7 +90,7 @@ plots: $(VENV)/ready $(GDS)
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc,fs_hot_high
 
 crossings: $(GDS)
-	signoff sim sweeps/crossings.toml bias buf_op slew slew_load pm wake pd function exc_wake comp_wake --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim sweeps/crossings.toml bias buf_op slew slew_load pm wake wake_load pd function exc_wake comp_wake --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim sweeps/crossings.toml exc buferr comp --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
 	signoff sim sweeps/crossings.toml slew_load --corner fs_hot_high --at cload=5p --samples 30 --out build/crossings/overshoot
 

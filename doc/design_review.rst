@@ -5,9 +5,9 @@ The plan was read before any design work by reviewers who had only the specifica
 
 A later reading of the first landing, against its netlists and its signed-off runs, found DR20 to DR25. They are fixed in the circuits and testbenches as they stand, and the architecture's revisions follow them.
 
-The signed-off first release and the plan of the second release were read once more, the release as a designer reads a finished block and the plan by a reviewer who had only the specification, the plan and the as-built project. That reading found DR26 to DR31, each fixed or recorded as below.
+The signed-off first release and the plan of the second release were read once more, the release as a designer reads a finished block and the plan by a reviewer who had only the specification, the plan and the as-built project. That reading found DR26 to DR31, each fixed or recorded as below. DR40 was found later, by a wake into 5 pF.
 
-The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit 2c1424c, and names the rows that are still open. gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics. Results of DR1 to DR25 that name figures give those of the first release (commit 872e243) where the rows have not moved past them.
+The result column gives the state of the covering rows in the whole ``signoff run`` of signoff/goldcrest.toml and signoff/gs_buf.toml started by .ci/run on a clean clone of commit 9f4b48d, and names the rows that are still open. gs_buf is simulated from its extracted layout in every testbench, and the other blocks from their schematics. Results of DR1 to DR25 that name figures give those of the first release (commit 872e243) where the rows have not moved past them.
 
 .. list-table::
    :header-rows: 1
@@ -174,19 +174,19 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - minor, functional
      - EN enters through a node with a fast pull-up and a slow release and a Schmitt trigger, so any pulse that moves a clamp holds EN_N high long enough to empty the EN_D ramp and the start timer, and the same node pulls EN_D low first. The EN_D ramp went to five times the VTH filter, which exposed a break-before-make range select in gs_exc (now make-before-break), and the start of V_PR was sped up by a kick from EN_I. An EN-low pulse of 10 ns or more restarts the wake at every corner, and 4 ns or less never does (datasheet).
      - en_pulse_restart (project row, 5 and 50 ns pulses at every corner); open_valid, open_valid_time; wake_overshoot_100u
-     - en_pulse_restart met (0 at every corner for 5 and 50 ns, EN_D 0.55 us after OUT at the closest, sf_cold, 50 ns), after a start kick of V_PR with a model that follows it; it had missed at the cold corners without the kick (0.89 us at sf_cold, CI run of eb594a3); open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
+     - en_pulse_restart met (0 at every corner for 5 and 50 ns, EN_D 0.56 us after OUT at the closest, sf_cold, 50 ns), after a start kick of V_PR with a model that follows it; it had missed at the cold corners without the kick (0.89 us at sf_cold, CI run of eb594a3); open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
    * - DR27
      - The left and right NL-NCM halves had a row each, so M7 and M8, M9 and M10, and M11 and M12 shared no centroid and a gradient across the rows became offset.
      - minor
      - Two cross-coupled rows, each holding half of both halves with the sides swapped in the second row (design note "gs_buf layout"). The pull copies of V_PR are drawn the same way.
      - buffer_error and buffer_error_sweep on the redrawn, extracted buffer
-     - met on the redrawn buffer (buffer_error -10.2 mV at fs_hot, 0.6 V; sweeps 7.57 and -10.5 mV)
+     - met on the redrawn buffer (buffer_error -9.87 mV at fs_hot, 0.6 V; sweeps 7.78 and -10.8 mV)
    * - DR28
      - A flat V_DS7 in millivolts fails the phase margin hot or the rise slew cold with the present buffer (ideal V_PR at x = 4: 56.3 deg at ff_hot with 37.1 mV, 1.80 V/us at ss_cold with 45.1 mV).
      - blocks phase_margin or slew_rise if built as first planned
      - V_PR is 0.8 PTAT and 0.2 constant, which holds V_DS7 near 1.63 thermal voltages with x = 2. Three recorded attempts with a larger constant part lost the phase margin at ff_hot (62.2, 45.7 and 31.0 deg) and left the resistor corners outside a 10 % band (design note "gs_buf floating source V_PR"). The start of the loop without V_PR was checked, and a planted fault without the PTAT part is caught by vds7_vt.
      - vds7_flat (project row, pending), vds7_vt (project row, one to two thermal voltages, every corner); phase_margin and slew_rise at every corner; the fault vpr_ptat_missing
-     - vds7_vt met (1.62 to 1.66); vds7_flat missed (32.5 to 51.2 mV) and pending; phase_margin 66.9 deg and slew_rise 2.34 V/us met; the fault is caught at every corner
+     - vds7_vt met (1.62 to 1.66); vds7_flat missed (32.5 to 51.2 mV) and pending; phase_margin 66.6 deg and slew_rise 2.34 V/us met; the fault is caught at every corner
    * - DR29
      - A filter on VBN with a fast-start bypass leaves a tail with the filter's own time constant, and the wake testbench, which took its final value from the last microsecond and allowed 0.2 mV of drift, would pass about 5 mV of it.
      - risks wake_10u and wake_100u; a testbench blind spot
@@ -198,10 +198,16 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - risks buffer_error
      - buferr keeps its transient from power-down in every sample, shortened to 16 us with a ripple check. exc and comp, which hold no state, take their mismatch rows from the enabled operating point and a DC sweep, and their wake-up figures moved to the single-run testbenches exc_wake and comp_wake.
      - buffer_error with 30 samples at every corner; the CI time
-     - met (buffer_error at every corner); CI took 9.2 minutes on 8 cores, under the 12 minutes aimed at, after the DC sweeps were warm-started (design note "CI time")
+     - met (buffer_error at every corner); CI took 15.1 minutes on 8 cores, above the 12 minutes aimed at for step 1, with the wake_load rows of DR40 (design note "CI time")
    * - DR31
      - The V_PR budgets were low: R_PR near 150 kOhm adds about 15 uVrms at OUT, a weak push copy 14 to 25 uVrms more, and the two halves draw about 0.76 uA.
      - minor
      - R_PR is 115 kOhm, the push and pull copies are long devices in strong inversion (0.42/20 and 0.42/15), and the extra current is budgeted at 1.5 uA.
      - noise (reported); power_enabled
      - noise 122 uVrms at ff_hot (121 before V_PR); power_enabled 30.5 uW, about 1.0 uA more than the first release
+   * - DR40
+     - After a wake into 5 pF with 60 kOhm OUT never settled at tt and ss_cold, because V_PR lagged through R_PR.
+     - blocks the 5 pF load
+     - 0.3 pF MIM across each R_PR; CD2 6.4 um.
+     - wake_load_10u, wake_load_100u
+     - met (worst 77 uV)

@@ -19,7 +19,7 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 |---|---|
 | gs_bias | EN input with a restart stretch, reference switch and NMOS diode (VBN) with a fast start, 1:5 copy into a 5-unit PMOS diode (VBP), buffer tail line (VBT), open-sensor threshold (VTH), the EN_D delay and the power-down clamps |
 | gs_exc | 100 cascoded PMOS unit cells of 1 uA; 10 always on, 90 switched by RANGE and joined to SENSE through a make-before-break select when EN_D rises |
-| gs_buf | NL-NCM class-AB unity-gain buffer with a split 2:1 PMOS pair and the floating source V_PR in both translinear loops, drawn (43.5 by 165.4 um) |
+| gs_buf | NL-NCM class-AB unity-gain buffer with a split 2:1 PMOS pair and the floating source V_PR in both translinear loops, drawn (44.2 by 186.5 um) |
 | gs_comp | five-transistor comparator of SENSE against VTH, with an output gate held by EN_D |
 
 ## Pins
@@ -48,24 +48,25 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit 2c1424c (2026-12-25, 9.2 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
+Every figure in this section comes from one whole `signoff run` of signoff/goldcrest.toml, started by .ci/run on a clean clone of commit 9f4b48d (2026-12-26, 15.1 minutes for the whole of CI on 8 cores, empty HOME). The source column says what was simulated: "layout" means gs_buf from its extracted layout (Magic, capacitance only) with gs_bias, gs_exc and gs_comp from their schematics, "schematic" means a testbench without gs_buf, and "model" means the Verilog-A model. Mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples. Typical is the worst condition at tt, and worst is the figure nearest the limit over the five corners (tt; ss_cold, 1.62 V and -40 C; ff_hot, 1.98 V and 85 C; fs_hot, 1.62 V and 85 C; sf_cold, 1.62 V and -40 C).
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 3.89 us | 4.81 us | fs_hot, 5 kOhm | layout |
+| Wake-up, EN to OUT within 0.6 mV, 10 uA range | 5 and 60 kOhm | at most 10 us | 3.88 us | 4.81 us | fs_hot, 5 kOhm | layout |
 | Wake-up, 100 uA range | 0.5 and 6 kOhm | at most 25 us | 11.2 us | 17.9 us | fs_hot, 6 kOhm | layout |
-| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -8.85 mV | -10.2 mV | fs_hot, 0.6 V | layout |
-| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -8.85 to 7.57 mV | -10.5 mV | fs_hot | layout |
+| Buffer error, OUT minus input | 0.05, 0.3 and 0.6 V, mismatch | within 12 mV | -8.52 mV | -9.87 mV | fs_hot, 0.6 V | layout |
+| Buffer error over a 0.05 to 0.6 V sweep | tt and fs_hot, mismatch | within 12 mV | -8.52 to 7.78 mV | -10.8 mV | fs_hot | layout |
 | Excitation against 10 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.94 % | -2.53 % | sf_cold, 0.6 V | schematic |
 | Excitation against 100 times IBIAS | SENSE at 0 and 0.6 V, mismatch | within 3 % | 1.70 % | -2.24 % | sf_cold, 0.6 V | schematic |
 | Excitation compliance, 1 % below its value at 0.3 V, 10 uA range | | reported | 1.33 V | 1.08 V | fs_hot | schematic |
 | Excitation compliance, 100 uA range | | reported | 0.90 V | 0.71 V | ss_cold | schematic |
-| Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 68.9 deg | 66.9 deg | ff_hot, 5 pF, 0.6 V | layout |
+| Buffer phase margin | 5, 20 and 50 pF, 0.05 and 0.6 V | at least 60 deg | 68.6 deg | 66.6 deg | ff_hot, 5 pF, 0.6 V | layout |
 | Buffer loop gain at 10 Hz | 20 pF, input 0.05 V | reported | 18.6 dB | 7.1 dB | fs_hot | layout |
-| Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.12 V/us | 2.34 V/us | ss_cold | layout |
-| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 6.93 V/us | 2.70 V/us | fs_hot | layout |
-| Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 20 and 76 mV | 82 and 81 mV | fs_hot and sf_cold | layout |
-| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 49.7 dB | 54.6 and 49.7 dB | ff_hot and tt | layout |
+| Slew rate, rising | 0.1 to 0.6 V into 20 pF, 20 to 80 % | at least 2 V/us | 3.05 V/us | 2.34 V/us | ss_cold | layout |
+| Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 7.14 V/us | 2.64 V/us | fs_hot | layout |
+| Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 22 and 71 mV | 63 and 78 mV | fs_hot and sf_cold | layout |
+| OUT settled at the end of a wake into 5 and 50 pF, peak-to-peak over 2 us | both ranges, both sensor ends | at most 1.2 mV | 1.8 uV | 77 uV | fs_hot, 50 pF, 5 kOhm | layout |
+| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 49.9 dB | 54.6 and 49.9 dB | ff_hot and tt | layout |
 | Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 30.5 uW | (tt only) | | layout |
 | Enabled supply power, sensor open | both wakes | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot | layout |
 | Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.64 nA | 62.4 nA | fs_hot, 1.98 V | layout |
@@ -75,9 +76,9 @@ Every figure in this section comes from one whole `signoff run` of signoff/goldc
 | EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse | 10 uA range, 60 kOhm | 0 us | 0 us | 0 us | every corner | layout |
 | IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
 | Whole sequence: wake, read, open sensor, power-down | 30 kOhm and 3 kOhm | func_ok = 1 | 1 | 1 at every corner | | layout |
-| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 6.0 % and 1.9 % | 10.9 % | sf_cold, 10 uA range | model and layout |
+| Model wake-up against the transistors | both ranges, both sensors of each | at most 15 % | 6.1 % and 2.9 % | 11.2 % | sf_cold, 10 uA range | model and layout |
 | Model through the function testbench | each corner's fit, both ranges | reported | 1 | 1 at every corner | | model |
-| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 3.89 us | 4.81 us, missed | fs_hot, 5 kOhm | layout |
+| Wake-up in the 10 uA range (stretch) | 5 and 60 kOhm | at most 3 us | 3.88 us | 4.81 us, missed | fs_hot, 5 kOhm | layout |
 | Output noise, 10 Hz to 100 kHz (stretch) | 10 uA range, 60 kOhm, from .noise | at most 100 uVrms | 119 uVrms | 122 uVrms, missed | ff_hot | layout |
 | V_DS7 of the NL-NCM | | reported | 42.2 mV | 32.5 to 51.2 mV | sf_cold to fs_hot | layout |
 | V_DS7 in thermal voltages | | 1 to 2 | 1.63 | 1.62 to 1.66 | sf_cold to fs_hot | layout |
@@ -86,11 +87,11 @@ The two stretch rows are missed. The wake-up in the 10 uA range is held by the b
 
 ## Timing
 
-After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.8 to 17.9 us over the corners. OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.8 to 17.9 us over the corners. These times are for 20 pF on OUT. With 50 pF the wake-up takes up to 8.8 us in the 10 uA range (fs_hot, 5 kOhm) and 18.6 us in the 100 uA range (fs_hot, 6 kOhm), and with 5 pF up to 5.5 us and 17.6 us (wake_load testbench of the run above). OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
 
 An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. After a 50 ns pulse at 60 kOhm in the 10 uA range, OUT is back within 0.6 mV 3.2 to 4.6 us after the pulse, and EN_D returns 0.55 to 1.4 us after that, so there OPEN is not valid before OUT has settled again (en_pulse testbench, design notes "EN pulses and the restart of gs_bias" and "Start of V_PR at wake"). With a lower resistance, and in the 100 uA range, OUT can settle after EN_D rises, as in a wake-up from power-down, so a reading should wait for the wake-up time rather than for EN_D.
 
-While SENSE rises steeply, about 1 us after EN, the buffer can ring for a few hundred nanoseconds (up to about 130 mV at 10 MHz at ss_cold, 60 kOhm), which shows as spikes on OUT in the curve below. It dies out long before OUT settles and while OPEN is still held low (design note "Start of V_PR at wake").
+While SENSE rises steeply, about 1 us after EN, the buffer can ring for a few hundred nanoseconds (OUT up to 110 mV from SENSE at roughly 6 MHz at ss_cold, 60 kOhm, wake testbench of the run above), which shows as spikes on OUT in the curve below. It dies out long before OUT settles and while OPEN is still held low (design note "Start of V_PR at wake").
 
 ![Wake-up, 10 uA range](plots/wake_10u_60k.png)
 
@@ -110,17 +111,17 @@ With EN low every bias line is clamped, the reference input is opened (so the ch
 
 ## Buffer figures of merit
 
-The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (eb594a3). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (12.5 uW at tt, V_PR included), without the shared VBT diode.
+The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Efficient Single-Stage Class-AB OTA Based on Non-Linear Nested Current Mirrors" (Section V), come from the fom testbench in the same run (9f4b48d). GBW is the crossing of the open-loop gain at a 0.3 V input, SR the mean of the rising and falling slew, and P the static power of the buffer's own supply pin (12.5 uW at tt, V_PR included), without the shared VBT diode.
 
 | OTA | C_L (pF) | P (uW) | FOM_S = GBW C_L / P (MHz pF/uW) | FOM_L = SR C_L / P ((V/us) pF/uW) |
 |---|---|---|---|---|
-| gs_buf, tt (simulated, extracted) | 20 | 12.5 | 0.82 | 8.07 |
-| gs_buf, range over the five corners | 20 | 9.3 to 15.8 | 0.64 to 1.15 | 4.57 to 11.2 |
+| gs_buf, tt (simulated, extracted) | 20 | 12.5 | 0.82 | 8.17 |
+| gs_buf, range over the five corners | 20 | 9.3 to 15.8 | 0.64 to 1.15 | 4.50 to 11.4 |
 | the paper's NL-NCM OTA (measured) | 160 | 2.9 | 7.50 | 4.63 |
 
 FOM_L is above the paper's, because the NL-NCM boosts the output current of a 3.4 uA tail. FOM_S is about nine times lower. The pair runs in moderate inversion, the tail is sized for the wake-up and the buffer error rather than for bandwidth, and V_DS7 sits near 1.6 thermal voltages. The other OTAs of Table V, and the reasons in full, are in the design note "gs_buf figures of merit". The paper's figures are measured on silicon in another process and supply, so the comparison gives a scale, not a ranking.
 
-The supply rejection of the buffer at a 0.3 V input is 55.6 dB at 10 Hz and 51.1 dB at 100 kHz at tt (psrr testbench, same run), and at least 54.6 dB and 50.1 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
+The supply rejection of the buffer at a 0.3 V input is 55.6 dB at 10 Hz and 49.9 dB at 100 kHz at tt (psrr testbench, same run), and at least 54.6 dB and 49.9 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
 
 ## Model
 
@@ -137,24 +138,24 @@ The excitation is N IBIAS times a first-order turn-on with a delay, the buffer a
 
 | Corner | 10 uA range, 5 / 60 kOhm (us) | 100 uA range, 0.5 / 6 kOhm (us) | wake_err_pct (10 uA, 100 uA) |
 |---|---|---|---|
-| tt | transistors 3.32 / 3.89, model 3.39 / 4.12 | transistors 8.73 / 11.21, model 8.78 / 11.43 | 6.0 %, 1.9 % |
-| ss_cold | 4.46 / 3.63, model 4.47 / 4.00 | 7.49 / 9.33, model 7.54 / 9.62 | 10.2 %, 3.1 % |
-| ff_hot | 3.35 / 4.08, model 3.56 / 4.14 | 9.81 / 13.47, model 9.89 / 13.66 | 6.1 %, 1.4 % |
-| fs_hot | 4.81 / 4.50, model 4.66 / 4.59 | 12.70 / 17.94, model 13.11 / 17.91 | 3.2 %, 3.2 % |
-| sf_cold | 3.52 / 4.17, model 3.54 / 3.72 | 6.85 / 8.41, model 6.90 / 8.84 | 10.9 %, 5.1 % |
+| tt | transistors 3.32 / 3.88, model 3.40 / 4.12 | transistors 8.73 / 11.21, model 8.79 / 11.53 | 6.1 %, 2.9 % |
+| ss_cold | 4.50 / 3.62, model 4.51 / 3.97 | 7.49 / 9.33, model 7.55 / 9.60 | 9.5 %, 3.0 % |
+| ff_hot | 3.35 / 4.08, model 3.56 / 4.15 | 9.81 / 13.47, model 9.89 / 13.46 | 6.3 %, 0.8 % |
+| fs_hot | 4.81 / 4.49, model 4.73 / 4.57 | 12.70 / 17.93, model 13.12 / 18.30 | 1.8 %, 3.3 % |
+| sf_cold | 3.54 / 4.18, model 3.56 / 3.71 | 6.85 / 8.41, model 6.90 / 8.82 | 11.2 %, 4.9 % |
 
-The table is from the model testbench of the run above (2c1424c), with the transistors on the extracted buffer. Since V_PR was added, the model also carries two tables over the time since EN, fitted at the same corner: the buffer offset, from the buf_wake testbench, and the buffer's loop speed as a multiple of its settled speed, from SENSE steps in the buf_speed testbench (design note "Channel model"). The loop runs up to several times faster while V_PR settles. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
+The table is from the model testbench of the run above (9f4b48d), with the transistors on the extracted buffer. Since V_PR was added, the model also carries two tables over the time since EN, fitted at the same corner: the buffer offset, from the buf_wake testbench, and the buffer's loop speed as a multiple of its settled speed, from SENSE steps in the buf_speed testbench (design note "Channel model"). The loop runs up to several times faster while V_PR settles. A model wake-up takes under a second of simulation against 14 s or more for the transistors.
 
-Typical parameters (tt, 27 C, `make sweep` on commit 2c1424c, the fit that models/gs_channel_tt.spice holds together with its offset and loop speed tables):
+Typical parameters (tt, 27 C, `make sweep` on a clean clone of commit 9f4b48d, the fit that models/gs_channel_tt.spice holds together with its offset and loop speed tables):
 
 | Parameter | 10 uA range | 100 uA range | Meaning |
 |---|---|---|---|
-| t_on, tau_on | 0.60 us, 0.51 us | 1.32 us, 2.03 us | bias turn-on delay and time constant |
+| t_on, tau_on | 0.60 us, 0.50 us | 1.32 us, 2.03 us | bias turn-on delay and time constant |
 | t_ready, tau_range | 4.71 us | 4.71 us, 0.80 us | EN_D, and the settling of the range cells |
 | exc_error, exc_slope | 0.20 %, -0.13 %/V | 0.20 %, -0.10 %/V | excitation error at 0 V and its slope |
 | k_comp, c_sense | 8.2 /V, 0.55 pF | 1.4 /V, 2.6 pF | comparator coupling into the bias line, SENSE pin capacitance |
-| gbw, gbw_low | 0.513 MHz, 0.529 MHz | the same | buffer bandwidth with OUT at 0.3 and 0.05 V |
-| sr_rise, sr_fall | 3.12 V/us, 6.93 V/us | the same | slew into 20 pF |
+| gbw, gbw_low | 0.514 MHz, 0.529 MHz | the same | buffer bandwidth with OUT at 0.3 and 0.05 V |
+| sr_rise, sr_fall | 3.05 V/us, 7.14 V/us | the same | slew into 20 pF |
 | v_offset, gain_error | 2.63 mV, -0.80 % | the same | buffer error line |
 | v_threshold | 0.905 V | the same | open-sensor trip |
 
@@ -162,19 +163,19 @@ The compliance knees, the supply currents and the power-down reset time are typi
 
 ### Model sweep
 
-`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, circuits of commit 2c1424c with gs_buf extracted), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py). All 90 points ran, and none failed.
+`make sweep` fitted the model at tt and 1.8 V at -40, -10, 27, 55 and 85 C (model testbench at each, clean clone of commit 9f4b48d with gs_buf extracted), and then ran the model wake-up at nine sensor values per range, log-spaced from end to end (tools/model_sweep.py). All 90 points ran, and none failed.
 
 | Temperature | OUT at 5 kOhm / 500 Ohm | Against N I R | OUT at 60 kOhm / 6 kOhm | Against N I R | Slowest wake-up, 10 uA / 100 uA | wake_err_pct, 10 uA / 100 uA |
 |---|---|---|---|---|---|---|
-| -40 C | 51.7 mV | +3.5 % | 598.3 mV | -0.28 % | 4.17 / 10.1 us | 10.1 / 4.4 % |
-| -10 C | 52.0 mV | +3.9 % | 598.4 mV | -0.26 % | 4.34 / 10.7 us | 8.2 / 4.0 % |
-| 27 C | 52.3 mV | +4.7 % | 598.6 mV | -0.23 % | 4.55 / 11.4 us | 6.0 / 1.9 % |
-| 55 C | 52.7 mV | +5.4 % | 598.8 mV | -0.19 % | 4.71 / 12.1 us | 4.3 / 1.2 % |
-| 85 C | 53.1 mV | +6.2 % | 599.1 mV | -0.15 % | 4.88 / 12.9 us | 4.0 / 0.9 % |
+| -40 C | 51.7 mV | +3.5 % | 598.3 mV | -0.28 % | 4.16 / 10.1 us | 10.1 / 4.2 % |
+| -10 C | 52.0 mV | +3.9 % | 598.4 / 598.5 mV | -0.26 % | 4.34 / 10.7 us | 8.2 / 3.8 % |
+| 27 C | 52.3 mV | +4.7 % | 598.6 / 598.7 mV | -0.23 / -0.21 % | 4.55 / 11.5 us | 6.1 / 2.9 % |
+| 55 C | 52.7 mV | +5.4 % | 598.8 / 599.0 mV | -0.19 / -0.17 % | 4.71 / 12.1 us | 4.1 / 1.2 % |
+| 85 C | 53.1 mV | +6.2 % | 599.1 / 599.3 mV | -0.15 / -0.12 % | 4.87 / 12.9 us | 4.0 / 0.9 % |
 
 The last column is the model testbench's comparison with the transistors at 5 and 60 kOhm (500 Ohm and 6 kOhm in the 100 uA range) at each temperature. Before the loop speed table and the start kick of V_PR (circuits of 9e06893) the sweep read 15.4 % at -10 C and 15.7 % at 85 C in the 10 uA range.
 
-Both ranges read alike, because the buffer's offset line dominates. The +2.4 mV at 50 mV and tt is the buffer's own error at low inputs (buffer_error), which the transistor wake-up shows as well (52.38 mV at 5 kOhm, out_final_mv of the wake testbench at tt in the run above, against 52.38 mV from the model). An integrator who needs better than a few percent at the bottom of a range should calibrate the offset. The sweep uses an ideal sensor resistor with no temperature coefficient, so the temperature curves show the channel alone.
+Both ranges read alike, because the buffer's offset line dominates. The +2.3 mV at 50 mV and tt is the buffer's own error at low inputs (buffer_error), which the transistor wake-up shows as well (52.34 mV at 5 kOhm, out_final_mv of the wake testbench at tt in the run above, against 52.34 mV from the model). An integrator who needs better than a few percent at the bottom of a range should calibrate the offset. The sweep uses an ideal sensor resistor with no temperature coefficient, so the temperature curves show the channel alone.
 
 ## Curves
 

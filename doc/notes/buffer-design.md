@@ -18,10 +18,10 @@ gs_buf is the class-AB NL-NCM unity-gain buffer that drives OUT from SENSE. It i
 - The tail is six VBT units (MT) in series with a 2/1 switch (MTS) that EN_N opens in power-down.
 - The split pair M1A, M1B (gate INP) and M2A, M2B (gate INN) is 6:3 units of 2.2/4.45 with the n-well at VDD. It runs in moderate inversion, with gm/ID of 13.4 at tt and 8.5 to 17.2 over the corners ("gs_buf input pair inversion level").
 - Left half: M1A feeds node A1 (gates of M7 and M5). M2B feeds the M9B diode at D1. M9A sinks its copy from A1 through M11A (source C1), and M11B stacks on M7, whose drain is B1. V_DS7 is therefore V(B1). The right half is the same with M2A, M1B, M10, M12 and M8, and nodes A2, D2, C2 and B2.
-- The gates of M11A and M11B (G1) sit V_PR above D1, across a 115 kOhm res_high_po R_PR that carries a pushed and pulled current of about 240 nA, 0.8 of it PTAT from a cell fed by VBT. The right half has the same source between D2 and G2. With V_PR in the loop x is 2 (four M11A and four M11B units against two M7 units), and V_DS7 stays near 1.6 thermal voltages at every corner ("gs_buf floating source V_PR").
+- The gates of M11A and M11B (G1) sit V_PR above D1, across a 115 kOhm res_high_po R_PR that carries a pushed and pulled current of about 240 nA, 0.8 of it PTAT from a cell fed by VBT. The right half has the same source between D2 and G2. With V_PR in the loop x is 2 (four M11A and four M11B units against two M7 units), and V_DS7 stays near 1.6 thermal voltages at every corner ("gs_buf floating source V_PR"). A 0.3 pF MIM across each R_PR (CB1, CB2) makes the gates follow D1 and D2 at once, so that V_PR stays fixed through a large-signal swing ("gs_buf limit cycle after a wake into 5 pF").
 - M5 sinks from OUT. M6 drives the M3 diode at node G34 through the cascode MC6, and M4 mirrors it into OUT. The gate of MC6 is CS, so its source E6 follows OUT and M6 works at about the drain voltage of M5 ("gs_buf buffer error, second attempt").
 - A diode-connected 0.84/4.5 NMOS on A2 sets a ceiling on the A2 swing after a rising step ("gs_buf limit cycle after large steps"). A1 has none, because the fall slew at fs_hot needs the whole A1 swing.
-- Two cap_mim_m3_1 capacitors couple OUT into D2 (about 92 fF) and into C1 (about 167 fF), with their bottom plates on OUT. They turn node A back in proportion to the output slew and keep the overshoot of a large step into 5 pF under 100 mV ("gs_buf overshoot on large steps at light load").
+- Two cap_mim_m3_1 capacitors couple OUT into D2 (about 82 fF) and into C1 (about 167 fF), with their bottom plates on OUT. They turn node A back in proportion to the output slew and keep the overshoot of a large step into 5 pF under 100 mV ("gs_buf overshoot on large steps at light load").
 - Two 0.42/4 sinks take about 36 nA from A1 and A2. They keep node A from floating high when INP wakes near VDD ("gs_buf supply current with an open sensor at wake-up").
 - The schematic carries no wire estimates. The drawn layout supplies the wiring capacitance, and node A has a budget of 70 fF for it.
 

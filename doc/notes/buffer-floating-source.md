@@ -13,6 +13,7 @@ Unless a row says otherwise, figures come from `signoff sim signoff/goldcrest.to
 | Group | Devices | Function |
 |---|---|---|
 | R_PR | XRPR1 (G1 to D1), XRPR2 (G2 to D2), res_high_po 0.35/115 | V_PR = R_PR I_PR, about 115 kOhm |
+| R_PR bypass | XCB1, XCB2, cap_mim_m3_1 16 by 9.4 um | G follows D at once ("gs_buf limit cycle after a wake into 5 pF") |
 | PTAT cell | MPA, MPB (VBT copies, I_a = 45 nA at tt), MA (diode), MB (four units), MF, R_P (four 0.35/99 units) | PS = gate-voltage difference of a 1:4 density ratio; I_P = V(PS)/R_P |
 | I_PR copies | MFC (0.8 of MF), MPC (VBT copy, 0.8 I_a plus I_C), ND and NP (nfet 0.42/15), PD and one push device a side (pfet 0.42/20), two pull units a side (nfet 0.42/15) | PN carries 0.8 I_P + I_C, and each half gets about 240 nA pushed into G and pulled out of D |
 | Clamps | PA, PN to VSS on EN_N; PX, PP to VDD on EN_I (0.42/4 lvt) | every new node defined in power-down |
@@ -57,7 +58,7 @@ x = 2 takes the drain junctions of eight M11 units off A1 (and of eight M12 unit
 
 The extracted first release lay 1.8 to 2.5 deg below its schematic ("gs_buf layout", Results), so the schematic margins after the change keep at least that room over the first release. The redrawn layout must confirm it.
 
-Halving M12 weakened the edge damping through CD2, and the overshoot of a rising step into 5 pF reached 93 mV at fs_hot. CD2 is now 6.8 um square ("Overshoot at 5 pF after x was halved").
+Halving M12 weakened the edge damping through CD2, and the overshoot of a rising step into 5 pF reached 93 mV at fs_hot. CD2 was made 6.8 um square ("Overshoot at 5 pF after x was halved"), and 6.4 um once R_PR was bypassed.
 
 ## Budgets
 

@@ -19,9 +19,9 @@ These are the current sizes. The calculations below were made for the first cut,
 | MC6 | 2 | 4/0.5 nfet_01v8 | M6 cascode, gate on CS |
 | M3, M4 | 3 each | 11.2/2.8 pfet_01v8_lvt | 1:1 |
 | node-A ceiling | 1 | 0.84/4.5 nfet_01v8 on A2 | bounds the A2 swing ("gs_buf limit cycle after large steps") |
-| edge damping | 1 each | cap_mim_m3_1, 6.8 by 6.8 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
+| edge damping | 1 each | cap_mim_m3_1, 6.4 by 6.4 um (OUT to D2) and 9 by 9 um (OUT to C1) | overshoot at 5 pF ("gs_buf overshoot on large steps at light load") |
 | bleed | one 0.42/2 PMOS, three 0.42/4 NMOS | | about 36 nA from A1 and A2 at tt ("gs_buf supply current with an open sensor at wake-up") |
-| V_PR | R_PR of 0.35/115 res_high_po a side, a PTAT cell and push and pull copies | | holds V_DS7 near 1.63 Vt at x = 2 ("gs_buf floating source V_PR") |
+| V_PR | R_PR of 0.35/115 res_high_po a side, bypassed by a 16 by 9.4 um cap_mim_m3_1, a PTAT cell and push and pull copies | | holds V_DS7 near 1.63 Vt at x = 2 ("gs_buf floating source V_PR", "gs_buf limit cycle after a wake into 5 pF") |
 
 ## Inputs
 

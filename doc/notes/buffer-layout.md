@@ -10,7 +10,7 @@ The script reads every device of spice/gs_buf.spice with its nets, W and L, and 
 
 ## Floorplan
 
-The core is 44.2 by 175.9 um (signoff gives 7780 um2; 43.5 by 165.4 um and 7199 um2 without the kick devices, commit eb594a3). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The MIM capacitors stand above the pair rows, over the tail row.
+The core is 44.2 by 186.5 um (signoff gives 8247 um2; 44.2 by 175.9 um and 7780 um2 without the R_PR bypass, commit 2c1424c). The first release, without V_PR, was 50.0 by 88.3 um (4414 um2). Every row is followed by its own wiring channel. From the bottom up there are three regions: an n-well with the PMOS rows of V_PR, the p-substrate with every NMOS row, and the main n-well. The damping capacitors stand above the pair rows, over the tail row, and the R_PR bypass capacitors in a row of their own above the block.
 
 | Region | Row, bottom up | Devices, left to right |
 |---|---|---|
@@ -28,6 +28,7 @@ The core is 44.2 by 175.9 um (signoff gives 7780 um2; 43.5 by 165.4 um and 7199 
 | n-well | tail | six MT units, then MTS |
 | met3 and capm, over the tail row | MIM | CC1, CS riser, CD2 |
 | n-well | mirror | M3/M4 interdigitated with a dummy at each end, then MBP, SG |
+| met3 and capm, above the block | bypass MIM | CB1, CB2 |
 
 Interdigitated rows are mirror-symmetric. Half of each group's units are spread evenly over the left half of the row, and the right half is the mirror image, so every group has its centroid at the row centre. A group with an odd count puts one unit in the middle.
 
@@ -64,9 +65,11 @@ Rows 1 and 2 face one shared channel, with row 2 mirrored. Row 2 is shifted side
 
 ### MIM capacitors
 
-The edge-damping capacitors CC1 (9 by 9 um, C1 to OUT) and CD2 (6.5 by 6.5 um, D2 to OUT) stand side by side in the one place that the risers leave free. Above pair row 3 only the CS riser still runs between the BL and G34 risers, and it ends in the tail channel. Both capm bottoms sit 0.14 um above the lower edge of the ring bar over pair row 3, so the plates cover the tail row and not the pair channels, where A1, A2 and D2 run.
+The edge-damping capacitors CC1 (9 by 9 um, C1 to OUT) and CD2 (6.4 by 6.4 um, D2 to OUT) stand side by side in the one place that the risers leave free. Above pair row 3 only the CS riser still runs between the BL and G34 risers, and it ends in the tail channel. Both capm bottoms sit 0.14 um above the lower edge of the ring bar over pair row 3, so the plates cover the tail row and not the pair channels, where A1, A2 and D2 run.
 
 Each capm keeps 1.34 um from the met3 of every riser, measured on the x or the y axis alone (gs_buf layout DRC failures, "MIM clearance to the risers"). The script places each capacitor as near as that allows to centred on the point where its top plate drops. CC1 is held right of the INP riser and CD2 left of the INN riser, which puts the CD2 drop 1.8 um inside its right edge.
+
+The R_PR bypass capacitors CB1 (G1 to D1) and CB2 (G2 to D2), 16 by 9.4 um each, did not fit beside them. They stand in a row 0.6 um above the top ring bar, where no riser runs, each centred as near as the row allows on the midpoint of its two drops.
 
 The first build of the new netlist stopped on the MIM lines, because the reader took W and L from the token positions of a transistor line. The reader now parses MIM lines on their own.
 
@@ -85,25 +88,29 @@ Both MIM bottom plates are OUT, so they form one met3 shape. Each plate encloses
 - D2 lands on the top of its own riser, on a via3 stacked over the via2 of the pair-3 channel. It gains 2.7 um of met4, which crosses the CS, INP and INN tracks of that channel.
 - C1 now spans both NL-NCM rows and has a riser, so its met4 drops onto the top of that riser. The 167 fF of CC1 itself sits on C1, so this wire matters little.
 
+Each bypass capacitor has a via3 at the bottom edge of its capm for the top plate (G1, G2) and one on a 0.6 um met3 lip below the capm for the bottom plate (D1, D2), and both drop in met4 onto the tops of their risers, the G drops about 54 um and the D drops about 29 um. The G1 and D1 drops cross CC1, and the G2 and D2 drops cross CD2, whose own D2 drop they share. The script checks that drops of different nets keep the met4 spacing.
+
 ## Extracted capacitance
 
 The wiring capacitance below is the sum of every capacitor that Magic extracts on the node (to the substrate, the supplies and other nets). It comes from the extraction of the whole `signoff run signoff/gs_buf.toml` described under Results. Device capacitance (gates and junctions) is in the models and not in this table.
 
-| Node | First release | Redrawn with V_PR | Largest parts now |
-|---|---|---|---|
-| A1 | 36.5 fF | 36.0 fF | VSS 10.7, VDD 5.5, G1 2.3 |
-| A2 | 41.0 fF | 43.5 fF | VSS 12.5, VDD 5.7, G2 3.5 |
-| D1 | 48.6 fF | 48.9 fF | VSS 14.4, G1 6.7, D2 5.7 |
-| D2 | 49.6 fF | 49.9 fF | VSS 11.5, G2 6.5, D1 5.7 |
-| G1 | (D1) | 39.8 fF | VSS 9.7, D1 6.7, C1 4.6 |
-| G2 | (D2) | 42.6 fF | VSS 10.3, D2 6.5, C2 4.6 |
-| G34 | 33.6 fF | 35.1 fF | VDD 14.0, OUT 7.0, VBT 2.9 |
-| CS | 38.2 fF | 40.5 fF | INP 7.7, VDD 6.1, D2 3.3 |
-| OUT | 46.9 fF | 48.5 fF | VDD 9.7, VSS 9.5, EN_N 8.5 |
-| C1 | 26.6 fF | 22.7 fF | VSS 5.8, G1 4.6, C2 3.4 |
-| PN | | 61.4 fF | VSS 32.9, PP 6.3, PX 5.5 |
-| PP | | 37.6 fF | VDD 17.5, PN 6.3, VSS 5.7 |
-| PS | | 14.8 fF | VSS 4.7, PN 2.7, PA 2.1 |
+| Node | First release | Redrawn with V_PR | With the R_PR bypass | Largest parts now |
+|---|---|---|---|---|
+| A1 | 36.5 fF | 36.0 fF | 36.1 fF | VSS 10.7, VDD 5.5, G1 2.4 |
+| A2 | 41.0 fF | 43.5 fF | 43.6 fF | VSS 12.5, VDD 5.7, G2 3.6 |
+| D1 | 48.6 fF | 48.9 fF | 58.7 fF | VSS 18.3, G1 8.9, D2 6.2 |
+| D2 | 49.6 fF | 49.9 fF | 59.3 fF | VSS 15.3, G2 8.8, D1 6.2 |
+| G1 | (D1) | 39.8 fF | 48.1 fF | VSS 10.6, D1 8.9, C1 7.0 |
+| G2 | (D2) | 42.6 fF | 49.5 fF | VSS 11.6, D2 8.8, C2 4.6 |
+| G34 | 33.6 fF | 35.1 fF | 36.2 fF | VDD 14.0, OUT 7.0, VBT 2.9 |
+| CS | 38.2 fF | 40.5 fF | 40.6 fF | INP 7.7, VDD 6.1, D2 3.3 |
+| OUT | 46.9 fF | 48.5 fF | 53.2 fF | VDD 9.6, VSS 9.5, EN_N 8.5 |
+| C1 | 26.6 fF | 22.7 fF | 24.1 fF | G1 7.0, VSS 5.3, C2 3.4 |
+| PN | | 61.4 fF | 61.4 fF | VSS 32.9, PP 6.3, PX 5.5 |
+| PP | | 37.6 fF | 37.6 fF | VDD 17.5, PN 6.3, VSS 5.7 |
+| PS | | 14.8 fF | 14.8 fF | VSS 4.7, PN 2.7, PA 2.1 |
+
+The bypass column comes from `signoff extract signoff/goldcrest.toml gs_buf` on the layout of 9f4b48d. The bottom plates of CB1 and CB2 add about 4 fF to VSS on D1 and D2. Where the met4 drops cross CC1 and CD2, each of D1, D2, G1 and G2 gains 1.0 to 1.3 fF to OUT, and G1 gains 2.4 fF to C1.
 
 The redrawn column comes from `signoff extract signoff/goldcrest.toml gs_buf` on commit 2d34392 (circuits of 2c1424c, with the start kick of V_PR), the first from the first release's run. PN carries 8 fF more wiring than without the kick (eb594a3), because the NP row now also holds the kick device KPN. In the first release the M11 and M12 gates were D1 and D2 themselves. A2 carries 7 fF more than A1, mostly the ceiling diode DA2 and its wiring in the output row and the E6 track beside it. The first drawing of the cross-coupled rows put the PA and PX risers beside the A1 and A2 risers, which added 3.8 fF to each node; the B1 and B2 risers now stand there instead, because B1 and B2 are low-impedance nodes and their risers are short.
 
@@ -143,17 +150,18 @@ On today's netlist the final layout, with the MIM capacitors added, gives 36.5 f
 
 ## Results
 
-The whole `signoff run signoff/gs_buf.toml` of CI on commit 2c1424c (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS, as it did on eb594a3 without the kick devices.
+The whole `signoff run signoff/gs_buf.toml` of CI on commit 9f4b48d (drc, lvs, pex and the pm bench at five corners, on the extracted netlist) ended in SIGNOFF PASS, as it did on 2c1424c without the R_PR bypass.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
-| lvs | match in netgen, 117 devices and 8 ports (115 without the kick devices) |
-| phase_margin | at least 66.9 deg, worst at ff_hot, 5 pF, 0.6 V |
+| lvs | match in netgen, 119 devices and 8 ports (117 without the R_PR bypass) |
+| phase_margin | at least 66.6 deg, worst at ff_hot, 5 pF, 0.6 V |
 | faults | pair_fill_live caught by lvs |
 
 | pm_deg at 5 pF and 0.6 V | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
+| with the R_PR bypass, extracted (9f4b48d) | 68.6 | 70.8 | 66.6 | 69.2 | 68.0 |
 | redrawn with V_PR and the start kick, extracted (2c1424c) | 68.9 | 71.1 | 66.9 | 69.5 | 68.4 |
 | redrawn with V_PR, extracted (eb594a3) | 68.9 | 71.1 | 66.9 | 69.5 | 68.4 |
 | first release, extracted (872e243) | 69.0 | 71.3 | 67.0 | 69.7 | 69.3 |
@@ -167,7 +175,7 @@ With V_PR and x = 2 the schematic gains about 1 deg at four corners ("gs_buf flo
 - The pair pattern is fixed to the 6:6:3:3 unit count.
 - Rows list their device groups by name. A group that the netlist leaves out is skipped, and a track left without a terminal is not drawn, so a netlist with a device missing still draws and LVS compares it. The planted fault without the PTAT part of V_PR relies on this.
 - Other sizes were drawn from two scratch netlists before the MIM capacitors were added, and both passed drc and lvs (`signoff run --only drc,lvs` on a copy of the project). One had pair units of 3/0.35 (which drop the facing channel), NL-NCM units of 4/0.5, output units of 6/0.5 and mirror units of 8/2. The other had six M11A and M12A units, six M5 units and nine tail units.
-- Every MIM bottom plate must be on one net, and the capacitors must fit in one row above the pair rows, clear of the risers. The script stops with a message otherwise. A top-plate net with no riser needs its drop in MIM_DROPS of layout/gs_buf.py.
+- The damping capacitors must have their bottom plates on one net and fit in one row above the pair rows, clear of the risers. A capacitor named in TOP_MIMS goes to the row above the block, and both of its nets need a riser. The script stops with a message otherwise. A top-plate net with no riser needs its drop in MIM_DROPS of layout/gs_buf.py.
 - Only gs_buf is drawn, and this configuration covers the phase margin of the buffer alone. Wake-up, slew and every other row of the channel run on this extracted netlist in signoff/goldcrest.toml, where gs_buf has its layout key.
 
 ## Layout fault

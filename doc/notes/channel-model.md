@@ -104,5 +104,7 @@ Without the table the model's buffer kept the settled bandwidth. Edited by hand 
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C, redrawn buffer (commit 9e06893) | 15.7 % | 85 C, 10 uA range, 60 kOhm (15.4 % at -10 C) |
 | CI, five corners, both ranges, with the start kick and the loop speed table (commit 2c1424c) | 10.9 % | sf_cold, 10 uA range, 60 kOhm |
 | `make sweep` fits, tt at -40, -10, 27, 55 and 85 C, with the start kick and the loop speed table (commit 2c1424c) | 10.1 % | -40 C, 10 uA range, 60 kOhm |
+| CI, five corners, both ranges, with the R_PR bypass (commit 9f4b48d) | 11.2 % | sf_cold, 10 uA range, 60 kOhm |
+| `make sweep` fits, tt at -40, -10, 27, 55 and 85 C, with the R_PR bypass (commit 9f4b48d) | 10.1 % | -40 C, 10 uA range, 60 kOhm |
 
-In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR and without the start kick it was fast at 60 kOhm (see above), and at tt the sweep put it above 15 % at -10 and 85 C, temperatures that no sign-off corner covers (model 4.01 and 3.96 us against 4.74 and 4.70 us for the transistors). With the kick and the loop speed table it is slow at 60 kOhm at tt and ss_cold and fast at sf_cold, by at most 10.9 %. Per corner figures and the typical parameters are in the datasheet.
+In the first release the model was slower than the transistors at nearly every point, by 1 to 9 %. With V_PR and without the start kick it was fast at 60 kOhm (see above), and at tt the sweep put it above 15 % at -10 and 85 C, temperatures that no sign-off corner covers (model 4.01 and 3.96 us against 4.74 and 4.70 us for the transistors). With the kick and the loop speed table it is slow at 60 kOhm at tt and ss_cold and fast at sf_cold, by at most 11.2 % since R_PR was bypassed. Per corner figures and the typical parameters are in the datasheet.

@@ -11,6 +11,31 @@ Outside CI we ran the block testbenches and the whole channel at three crossings
 
 Slow and cold is the sign-off corner ss_cold itself. The bias, buf_op, slew, pm, wake, pd and function testbenches ran at samples 0, and exc, buferr and comp with 30 mismatch samples.
 
+## Circuits of commit 9f4b48d
+
+After the R_PR bypass we ran the three commands of `make crossings` on a clean clone of commit 9f4b48d (gs_buf extracted), and the new wake_load testbench at the four crossings on its own (it is now part of the nominal command). The nominal step again stopped on the rows that miss at the crossings as at the sign-off corners (vds7_flat and the stretch rows).
+
+| Row | Worst figure | Crossing |
+|---|---|---|
+| wake_10u | 4.35 us | ff_hot_low, 60 kOhm |
+| wake_100u | 14.6 us | fs_hot_high, 6 kOhm |
+| wake_load_10u, wake_load_100u | 2.8 uV, 0.37 uV | ff_hot_slowrc, 5 pF, 60 kOhm; fs_hot_high, 50 pF, 6 kOhm |
+| buffer_error | -9.42 mV | ff_hot_low, 0.6 V |
+| exc_10u, exc_100u | -2.41 %, -2.14 % | ss_cold_fastrc, SENSE at 0.6 V |
+| phase_margin | 66.5 deg | fs_hot_high, 5 pF, 0.6 V |
+| slew_rise, slew_fall | 2.90, 3.95 V/us | ss_cold_fastrc, fs_hot_high |
+| pd_current | 62.4 nA | fs_hot_high |
+| open_threshold | 0.857 V | ff_hot_low |
+| open_valid | 1.83 us | ss_cold_fastrc |
+| open_valid_time | 5.89 us | ff_hot_slowrc |
+| power_open_sensor | 25.0 uW | fs_hot_high |
+| overshoot_rise_5p | 95.1 mV | fs_hot_high |
+| overshoot_fall_5p | 80.5 mV | ss_cold_fastrc |
+| wake_overshoot_100u | 0 mV | all four |
+| function | func_ok = 1 | all four |
+
+Every wake into 5 and 50 pF settled, the slowest in the 10 uA range after 6.19 us (ff_hot_low, 50 pF, 60 kOhm). The rising overshoot at fs_hot_high fell from 107.4 to 95.1 mV nominal, and over 30 mismatch samples it read 81 to 112 mV, 6 of them above the project's own 100 mV, so it stays on the pending list. vds7_vt read 1.71 at worst (ff_hot_slowrc).
+
 ## Circuits of commit 2c1424c
 
 We ran `make crossings` again after the start kick of V_PR came back (clone of commit 2d34392, whose circuits are those of 2c1424c, gs_buf extracted). The nominal step stopped on the missed rows as before, and the mismatch and overshoot runs were started by hand with the Makefile's commands.
