@@ -173,7 +173,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - An EN-low pulse of a few ns collapsed VTH, VBN and SENSE and restarted the wake (OUT out of band for 4.6 us at tt), while EN_D stayed high because its ramp fell only to 1.44 V, so OPEN was reported on a channel that was restarting.
      - minor, functional
      - EN enters through a node with a fast pull-up and a slow release and a Schmitt trigger, so any pulse that moves a clamp holds EN_N high long enough to empty the EN_D ramp and the start timer, and the same node pulls EN_D low first. The EN_D ramp went to five times the VTH filter, which exposed a break-before-make range select in gs_exc (now make-before-break), and the start of V_PR was sped up by a kick from EN_I. An EN-low pulse of 10 ns or more restarts the wake at every corner, and 4 ns or less never does (datasheet).
-     - en_pulse_restart (project row, 5 and 50 ns pulses at every corner); open_valid, open_valid_time; wake_overshoot_100u
+     - en_pulse_restart (project row, 10 uA range, 5 and 50 ns pulses at every corner); open_valid, open_valid_time; wake_overshoot_100u
      - en_pulse_restart met (0 at every corner for 5 and 50 ns, EN_D 0.56 us after OUT at the closest, sf_cold, 50 ns), after a start kick of V_PR with a model that follows it; it had missed at the cold corners without the kick (0.89 us at sf_cold, CI run of eb594a3); open_valid (1.72 us at sf_cold), open_valid_time (5.56 us at fs_hot) and wake_overshoot_100u (0 mV) met
    * - DR27
      - The left and right NL-NCM halves had a row each, so M7 and M8, M9 and M10, and M11 and M12 shared no centroid and a gradient across the rows became offset.

@@ -1,6 +1,6 @@
 # goldcrest-sense
 
-goldcrest-sense is a duty-cycled front end for the battery-thermistor channel of a SKY130 power-management chip. A cascoded PMOS source excites the sensor with 10 or 100 times a 1 uA reference, a class-AB NL-NCM unity-gain buffer drives the 20 pF sampling capacitor of the housekeeping ADC, and a five-transistor comparator flags an open sensor. In power-down a bias block clamps every node and opens the reference input, and the channel draws under 70 nA at every corner. Any EN-low pulse that reaches a clamp restarts the whole wake-up, OPEN included. After EN rises, OUT must hold within 0.6 mV of its final value within 10 us in the 10 uA range.
+goldcrest-sense is a duty-cycled front end for the battery-thermistor channel of a SKY130 power-management chip. A cascoded PMOS source excites the sensor with 10 or 100 times a 1 uA reference, a class-AB NL-NCM unity-gain buffer drives the 20 pF sampling capacitor of the housekeeping ADC, and a five-transistor comparator flags an open sensor. In power-down a bias block clamps every node and opens the reference input, and the channel draws under 70 nA at every corner. In the 10 uA range any EN-low pulse that reaches a clamp restarts the whole wake-up, OPEN included. In the 100 uA range a pulse too short to restart the wake-up can pull SENSE down and disturb OUT while EN_D stays high, so after any EN-low pulse OUT is read a wake-up time after EN last rose. After EN rises, OUT must hold within 0.6 mV of its final value within 10 us in the 10 uA range.
 
 Every block is transistor level on the sky130A kit: nfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1. The buffer core gs_buf carries the floating source V_PR of the reference paper in both translinear loops, is drawn by a gdstk script, and every testbench simulates its extracted netlist. The bias, excitation and comparator blocks are still schematics.
 
@@ -23,9 +23,9 @@ Every block is transistor level on the sky130A kit: nfet_01v8, pfet_01v8_lvt, re
 | RANGE | input | 0 selects 10 uA (5 to 60 kOhm), 1 selects 100 uA (0.5 to 6 kOhm) |
 | SENSE | analog | excitation out and buffer input, at the sensor pad |
 | OUT | analog out | buffered SENSE; held at VSS when disabled |
-| OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 when disabled. Valid 6 us after EN rises |
+| OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 in power-down and until EN_D rises, at most 5.56 us after EN at the five corners without mismatch and later than 6 us in some mismatch samples at fs_hot, so read OPEN after the wake-up time |
 
-OPEN is held low until EN_D rises, which happens only after VTH has settled. RANGE is expected to be static while EN is high. In the 100 uA range the 90 range cells join SENSE only when EN_D rises, 3.3 to 4.5 us after EN.
+OPEN is held low until EN_D rises, which happens only after VTH has settled. RANGE is expected to be static while EN is high. In the 100 uA range the 90 range cells join SENSE only when EN_D rises, 3.5 to 5.6 us after EN.
 
 ## Blocks
 
@@ -92,7 +92,7 @@ The project's own rows are in signoff/goldcrest.toml. They cover the comparator 
 | Row | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
 | open_valid (EN_D after VTH settles) | at least 0 us | 2.65 us | 1.72 us | sf_cold |
-| open_valid_time (EN to EN_D) | at most 6 us | 4.71 us | 5.56 us | fs_hot |
+| open_valid_time (EN to EN_D, no mismatch) | at most 6 us | 4.71 us | 5.56 us | fs_hot |
 | power_open_sensor | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot |
 | buffer_error_sweep_high (most positive error, 0.05 to 0.6 V) | within 12 mV | 7.78 mV | 7.78 mV | tt |
 | buffer_error_sweep_low (most negative error, 0.05 to 0.6 V) | within 12 mV | -8.52 mV | -10.8 mV | fs_hot |
@@ -100,7 +100,7 @@ The project's own rows are in signoff/goldcrest.toml. They cover the comparator 
 | overshoot_rise_5p | at most 100 mV | 22 mV | 63 mV | fs_hot |
 | overshoot_fall_5p | at most 100 mV | 71 mV | 78 mV | sf_cold |
 | wake_overshoot_100u (SENSE above its final value) | at most 5 mV | 0 mV | 0 mV | every corner |
-| en_pulse_restart (EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse) | 0 us | 0 us | 0 us | every corner, 5 and 50 ns |
+| en_pulse_restart (EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse, 10 uA range) | 0 us | 0 us | 0 us | every corner, 5 and 50 ns |
 | wake_load_10u and wake_load_100u (OUT peak-to-peak at the end of a wake into 5 and 50 pF, both sensor ends) | at most 1.2 mV | 1.8 and 0.005 uV | 77 and 7.0 uV | fs_hot, 50 pF, 5 kOhm and 6 kOhm |
 | vds7_vt (V_DS7 in thermal voltages) | 1 to 2 | 1.63 | 1.62 to 1.66 | sf_cold to fs_hot |
 | vds7_flat (V_DS7 at -40, 27 and 85 C) | 36.9 to 45.1 mV | 34.1 to 49.9 mV | 32.5 to 51.2 mV, missed and pending | sf_cold at -40 C to fs_hot at 85 C |
@@ -110,7 +110,7 @@ The project's own rows are in signoff/goldcrest.toml. They cover the comparator 
 | wake_exc_peak_100u (reported) | none | 100.3 uA | 100.8 uA | ff_hot, 500 Ohm |
 | ibias_compliance, IBIAS pin voltage (reported) | none | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold |
 | exc_compliance_10u and _100u, SENSE where the excitation is 1 % low (reported) | none | 1.33 and 0.90 V | 1.08 and 0.71 V | fs_hot and ss_cold |
-| buffer_psrr_10hz and _100khz, input 0.3 V (reported) | none | 55.6 and 49.9 dB | 54.6 and 49.9 dB | ff_hot and tt |
+| buffer_psrr_10hz and _100khz, input 0.3 V (input driven by a source through 1 kOhm; the path through the excitation current into the sensor is not included, and the channel's own rejection is much lower; reported) | none | 55.6 and 49.9 dB | 54.6 and 49.9 dB | ff_hot and tt |
 | buffer_fom_s and buffer_fom_l at 20 pF (reported) | none | 0.82 MHz pF/uW and 8.17 (V/us) pF/uW | 0.64 and 4.50 | ff_hot and fs_hot |
 
 Power is the VDD pin current less the sensor current. The benches draw the chip's 1 uA reference from VDD through a PMOS mirror, so the reference is part of both the enabled power and the power-down current. V_PR adds about 1.0 uA to the enabled current at tt. The start kick of V_PR couples EN_I, which sits at VDD while the channel is enabled, into the V_PR lines, which cost 1.4 dB of supply rejection at 100 kHz and gained 7.3 dB at 1 MHz at tt (psrr testbench at tt on 2c1424c and on a copy without the kick). The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The excitation and threshold rows take each mismatch sample from the enabled operating point or a DC sweep, because neither block holds state, and their wake-up figures come from the single-run testbenches exc_wake and comp_wake. The buffer-error rows keep a transient from power-down in every sample.
@@ -142,4 +142,4 @@ The project needs these tools on PATH: `signoff` (the sign-off command), ngspice
 
 ## Status
 
-The whole channel works at every corner with the redrawn buffer, whose floating source V_PR holds V_DS7 near 1.63 thermal voltages in both translinear loops and starts with a kick from EN_I, so an EN-low pulse never leaves OPEN valid on a restarting channel. gs_buf is signed off on its own, and the Verilog-A model, which now carries the buffer's loop speed over the time since EN, meets its agreement row at every corner. doc/datasheet.md describes the IP for an integrator. signoff/pending lists the input pair's inversion level, the two missed stretch rows with their figures, vds7_flat (a V_DS7 flat in millivolts, three attempts recorded), the finds in files that the project cannot edit, a tool item on reported rows, and the three blocks still to be drawn. CI took 15.1 minutes on 8 cores (design note "CI time").
+The whole channel works at every corner with the redrawn buffer, whose floating source V_PR holds V_DS7 near 1.63 thermal voltages in both translinear loops and starts with a kick from EN_I, so in the 10 uA range an EN-low pulse never leaves OPEN valid on a restarting channel. gs_buf is signed off on its own, and the Verilog-A model, which now carries the buffer's loop speed over the time since EN, meets its agreement row at every corner. doc/datasheet.md describes the IP for an integrator. signoff/pending lists the input pair's inversion level, the two missed stretch rows with their figures, vds7_flat (a V_DS7 flat in millivolts, three attempts recorded), the finds in files that the project cannot edit, a tool item on reported rows, and the three blocks still to be drawn. CI took 15.1 minutes on 8 cores (design note "CI time").

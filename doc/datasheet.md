@@ -32,7 +32,7 @@ The buffer is a single-stage class-AB OTA on a non-linear nested current mirror,
 | RANGE | input | 0 selects 10 uA (5 to 60 kOhm), 1 selects 100 uA (0.5 to 6 kOhm); static while EN is high |
 | SENSE | analog | excitation out and buffer input, at the sensor pad |
 | OUT | analog out | buffered SENSE; held at VSS in power-down |
-| OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 in power-down and until 6 us after EN rises |
+| OPEN | output | 1 when SENSE is above the threshold (sensor open); 0 in power-down and until EN_D rises, at most 5.56 us after EN at the five corners without mismatch and later than 6 us in some mismatch samples at fs_hot, so read OPEN after the wake-up time |
 
 ## Operating conditions
 
@@ -66,12 +66,12 @@ Every figure in this section comes from one whole `signoff run` of signoff/goldc
 | Slew rate, falling | 0.6 to 0.1 V into 20 pF | at least 2 V/us | 7.14 V/us | 2.64 V/us | fs_hot | layout |
 | Step overshoot at 5 pF, rising and falling | 0.1 to 0.6 V step | at most 100 mV | 22 and 71 mV | 63 and 78 mV | fs_hot and sf_cold | layout |
 | OUT settled at the end of a wake into 5 and 50 pF, peak-to-peak over 2 us | both ranges, both sensor ends | at most 1.2 mV | 1.8 uV | 77 uV | fs_hot, 50 pF, 5 kOhm | layout |
-| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz | reported | 55.6 and 49.9 dB | 54.6 and 49.9 dB | ff_hot and tt | layout |
+| Buffer supply rejection, VDD to OUT | input 0.3 V, 20 pF, 10 Hz and 100 kHz, input driven by a source through 1 kOhm; the path through the excitation current into the sensor is not included, and the channel's own rejection is much lower | reported | 55.6 and 49.9 dB | 54.6 and 49.9 dB | ff_hot and tt | layout |
 | Enabled supply power, less the sensor current | 10 uA range, 30 kOhm, 1.8 V | at most 44 uW | 30.5 uW | (tt only) | | layout |
 | Enabled supply power, sensor open | both wakes | at most 44 uW | 21.7 uW | 24.7 uW | ff_hot | layout |
 | Power-down supply current | both ranges, 1.62 and 1.98 V | at most 200 nA | 0.64 nA | 62.4 nA | fs_hot, 1.98 V | layout |
 | Open-sensor threshold | mismatch | 0.8 to 1.0 V | 0.894 to 0.913 V | 0.952 V | fs_hot | schematic |
-| EN to EN_D, after which OPEN is valid | | at most 6 us | 4.71 us | 5.56 us | fs_hot | schematic |
+| EN to EN_D, after which OPEN is valid | no mismatch | at most 6 us | 4.71 us | 5.56 us | fs_hot | schematic |
 | EN_D margin after VTH has settled | | at least 0 us | 2.65 us | 1.72 us | sf_cold | schematic |
 | EN_D high while OUT is out of band after a 5 or 50 ns EN-low pulse | 10 uA range, 60 kOhm | 0 us | 0 us | 0 us | every corner | layout |
 | IBIAS pin voltage while enabled | | reported | 0.838 V | 0.812 to 0.868 V | ff_hot to ss_cold | schematic |
@@ -87,9 +87,9 @@ The two stretch rows are missed. The wake-up in the 10 uA range is held by the b
 
 ## Timing
 
-After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.8 to 17.9 us over the corners. These times are for 20 pF on OUT. With 50 pF the wake-up takes up to 8.8 us in the 10 uA range (fs_hot, 5 kOhm) and 18.6 us in the 100 uA range (fs_hot, 6 kOhm), and with 5 pF up to 5.5 us and 17.6 us (wake_load testbench of the run above). OPEN is held low until EN_D, which rises only after VTH has settled, and is valid 6 us after EN.
+After EN rises the bias lines leave their clamps, the excitation turns on after about 1.3 us, and SENSE and OUT settle with a time constant near 0.5 us in the 10 uA range. In the 100 uA range the 90 range cells join SENSE only when EN_D rises (3.5 to 5.6 us after EN), so the wake-up takes 6.8 to 17.9 us over the corners. These times are for 20 pF on OUT. With 50 pF the wake-up takes up to 8.8 us in the 10 uA range (fs_hot, 5 kOhm) and 18.6 us in the 100 uA range (fs_hot, 6 kOhm), and with 5 pF up to 5.5 us and 17.6 us (wake_load testbench of the run above). OPEN is held low until EN_D, which rises only after VTH has settled, at most 5.56 us after EN at the five corners without mismatch and later than 6 us in some mismatch samples at fs_hot, so OPEN is read after the wake-up time.
 
-An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. After a 50 ns pulse at 60 kOhm in the 10 uA range, OUT is back within 0.6 mV 3.2 to 4.6 us after the pulse, and EN_D returns 0.55 to 1.4 us after that, so there OPEN is not valid before OUT has settled again (en_pulse testbench, design notes "EN pulses and the restart of gs_bias" and "Start of V_PR at wake"). With a lower resistance, and in the 100 uA range, OUT can settle after EN_D rises, as in a wake-up from power-down, so a reading should wait for the wake-up time rather than for EN_D.
+An EN-low pulse of 10 ns or more (width at VDD/2, 5 ns edges through 1 kOhm) restarts the wake-up at every corner, and one of 4 ns or less never does. In between the outcome depends on the corner. A pulse that restarts the wake-up also pulls EN_D low, so OPEN reads 0 until EN_D rises again, and the restarted wake-up takes as long as one from power-down. After a 50 ns pulse at 60 kOhm in the 10 uA range, OUT is back within 0.6 mV 3.2 to 4.6 us after the pulse, and EN_D returns 0.55 to 1.4 us after that, so there OPEN is not valid before OUT has settled again (en_pulse testbench, design notes "EN pulses and the restart of gs_bias" and "Start of V_PR at wake"). With a lower resistance, and in the 100 uA range, OUT can settle after EN_D rises, as in a wake-up from power-down, so a reading should wait for the wake-up time rather than for EN_D. In the 100 uA range a pulse too short to restart the wake-up can pull SENSE down and disturb OUT while EN_D stays high, so after any EN-low pulse OUT is read a wake-up time after EN last rose.
 
 While SENSE rises steeply, about 1 us after EN, the buffer can ring for a few hundred nanoseconds (OUT up to 110 mV from SENSE at roughly 6 MHz at ss_cold, 60 kOhm, wake testbench of the run above), which shows as spikes on OUT in the curve below. It dies out long before OUT settles and while OPEN is still held low (design note "Start of V_PR at wake").
 
@@ -121,7 +121,7 @@ The buffer's figures of merit at 20 pF, in the units of Table V of "Power-Effici
 
 FOM_L is above the paper's, because the NL-NCM boosts the output current of a 3.4 uA tail. FOM_S is about nine times lower. The pair runs in moderate inversion, the tail is sized for the wake-up and the buffer error rather than for bandwidth, and V_DS7 sits near 1.6 thermal voltages. The other OTAs of Table V, and the reasons in full, are in the design note "gs_buf figures of merit". The paper's figures are measured on silicon in another process and supply, so the comparison gives a scale, not a ranking.
 
-The supply rejection of the buffer at a 0.3 V input is 55.6 dB at 10 Hz and 49.9 dB at 100 kHz at tt (psrr testbench, same run), and at least 54.6 dB and 49.9 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply.
+The supply rejection of the buffer at a 0.3 V input is 55.6 dB at 10 Hz and 49.9 dB at 100 kHz at tt (psrr testbench, same run), and at least 54.6 dB and 49.9 dB over the corners. The testbench drives VDD alone, with the bench reference's own diode on a clean supply and the input driven by a source through 1 kOhm. The path through the excitation current into the sensor is not included, and the channel's own rejection is much lower.
 
 ## Model
 
