@@ -198,7 +198,7 @@ The result column gives the state of the covering rows in the whole ``signoff ru
      - risks buffer_error
      - buferr keeps its transient from power-down in every sample, shortened to 16 us with a ripple check. exc and comp, which hold no state, take their mismatch rows from the enabled operating point and a DC sweep, and their wake-up figures moved to the single-run testbenches exc_wake and comp_wake.
      - buffer_error with 30 samples at every corner; the CI time
-     - met (buffer_error at every corner); CI took 15.1 minutes on 8 cores, above the 12 minutes aimed at for step 1, with the wake_load rows of DR40 (design note "CI time")
+     - met (buffer_error at every corner); CI took 15.1 minutes on 8 cores with the wake_load rows of DR40, against 11.8 minutes for the commit before on the same machine, above the 12 minutes aimed at for step 1 (design note "CI time")
    * - DR31
      - The V_PR budgets were low: R_PR near 150 kOhm adds about 15 uVrms at OUT, a weak push copy 14 to 25 uVrms more, and the two halves draw about 0.76 uA.
      - minor

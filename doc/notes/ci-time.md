@@ -79,6 +79,8 @@ The start kick of V_PR came back with a loop speed table in the model, whose two
 
 A last run on a clean clone of 46fb440, whose changes after 2c1424c are documents, plots, the typical model cards and pending text, took 9.7 minutes with the same table of figures. After the model's two tables were given one macro (commit 037d4b3, the same model waveforms to the last byte), a run on a clean clone of that commit took 9.2 minutes, again with the same table.
 
+The R_PR bypass of gs_buf came with the wake_load rows, 40 runs of 16 or 31 us from power-down. The whole of CI on a clean clone of 9f4b48d took 15.1 minutes on 8 cores, with 759 s for the rows of signoff/goldcrest.toml and 85 s for its faults. On the same machine, a clean clone of 9a11e97, the commit before, took 11.8 minutes (595 s and 65 s), so this machine is slower than the one that ran 037d4b3 in 9.2 minutes. Summed over their runs, the wake_load runs took 230 s, and buferr, wake and function took 191, 174 and 73 s more than in the 9a11e97 run. exc, which holds no gs_buf, also took 108 s more, so part of the difference is the machine. With the eb594a3 ratio of CPU time to wall time, a 2-core machine would need about 50 minutes; this is an estimate, not a run.
+
 ## Later blocks
 
 The drawn blocks of the second release each add a configuration with one locked row, and every testbench then simulates their extracted netlists. With their mismatch rows on operating points as here, the rows themselves cost a few hundred CPU seconds each. Extraction adds nodes to every testbench, so we expect the total to grow by a third to a half, to about 6,500 to 7,000 CPU seconds, which is about 15 minutes on 8 cores and about 60 minutes on 2.
