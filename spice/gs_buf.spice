@@ -127,9 +127,9 @@ xcc1 C1 OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 167 fF
 * end, so M9B and M10B carry the pair current alone.
 xrpr1 G1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=115 ; about 115 kOhm, kept low for noise
 xrpr2 G2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=115
-* R_PR bypass. Without it the M11 and M12 gates follow D1 and D2 through R_PR and their own
-* capacitance, and after a wake into 5 pF the lagging V_PR held OUT in a limit cycle.
-xcb1 G1 D1 sky130_fd_pr__cap_mim_m3_1 w=16 l=9.4 ; about 0.3 pF, several times the gate capacitance
+* R_PR bypass. Through R_PR alone the M11 and M12 gates lag D1 and D2, so V_PR swings with a
+* large-signal cycle, and after a wake into 5 pF the cycle never died out.
+xcb1 G1 D1 sky130_fd_pr__cap_mim_m3_1 w=16 l=9.4 ; about 0.3 pF, twice what G1 carries
 xcb2 G2 D2 sky130_fd_pr__cap_mim_m3_1 w=16 l=9.4
 
 * PTAT CELL
