@@ -59,6 +59,8 @@ LVT_ENCLOSURE = 180
 WELL_ENCLOSURE = 180
 VIA3 = 200
 VIA3_METAL = 65            # met4 around via3
+METAL4_HALF = VIA3 // 2 + VIA3_METAL   # half width of a met4 drop
+DROP_PITCH = 2 * METAL4_HALF + 300      # least centre distance of two met4 drops
 MIM_PLATE = 140            # met3 beyond capm
 MIM_VIA = 140              # capm beyond via3
 MIM_SPACE = 1340           # capm to unrelated met3 (capm.2b_a, Magic capm.11)
@@ -771,6 +773,16 @@ def gap(a, b):
     return max(0, b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
 
 
+def nearest_capm(cap, centre, y0, fits):
+    """The capm of cap at y0 whose left edge lies nearest to centre, among those that fit."""
+    for step in range(0, 20000, GRID):
+        for x0 in (centre - step, centre + step):
+            capm = (x0, y0, x0 + cap.width, y0 + cap.length)
+            if fits(capm):
+                return capm
+    return None
+
+
 def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
     """MIM capacitors in a row above the pair rows, each as close as the risers allow to the
     point where its top plate drops, with the bottom plates joined and strapped to their net."""
@@ -783,7 +795,6 @@ def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
     metal3 = [riser_box(riser) for riser in risers.values()]
     y0 = floor + MIM_PLATE
     margin = MIM_VIA + VIA3 // 2
-    half_metal4 = VIA3 // 2 + VIA3_METAL
     placed = []
 
     # capm placement
@@ -804,24 +815,18 @@ def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
                 sys.exit(f"{cap.name}: the met3 landing of {cap.top} clashes with a riser")
         else:
             sys.exit(f"{cap.name}: net {cap.top} has no riser and no place in MIM_DROPS")
-        centre = snap(drop_x - cap.width / 2)
-        for step in range(0, 20000, GRID):
-            candidates = [(x0, y0, x0 + cap.width, y0 + cap.length)
-                          for x0 in (centre - step, centre + step)]
-            legal = [capm for capm in candidates
-                     if capm[0] + margin <= drop_x <= capm[2] - margin
-                     and capm[0] - MIM_PLATE >= inner_x0
-                     and capm[2] + MIM_PLATE <= inner_x0 + inner_width
-                     and all(gap(capm, box) >= MIM_SPACE for box in metal3)
-                     and all(gap(capm, other["capm"]) >= MIM_APART for other in placed)
-                     and (pad is None or gap(capm, pad) >= MIM_SPACE)]
-            if legal:
-                break
-        else:
+        capm = nearest_capm(cap, snap(drop_x - cap.width / 2), y0, lambda capm: (
+            capm[0] + margin <= drop_x <= capm[2] - margin
+            and capm[0] - MIM_PLATE >= inner_x0
+            and capm[2] + MIM_PLATE <= inner_x0 + inner_width
+            and all(gap(capm, box) >= MIM_SPACE for box in metal3)
+            and all(gap(capm, other["capm"]) >= MIM_APART for other in placed)
+            and (pad is None or gap(capm, pad) >= MIM_SPACE)))
+        if capm is None:
             sys.exit(f"{cap.name}: no place clear of the risers")
         if land_y >= y0:
             sys.exit(f"{cap.name}: {cap.top} lands above the capacitor row")
-        placed.append(dict(cap=cap, capm=legal[0], drop_x=drop_x, land_y=land_y, pad=pad))
+        placed.append(dict(cap=cap, capm=capm, drop_x=drop_x, land_y=land_y, pad=pad))
 
     # bottom plates and their bar
     top = max(item["capm"][3] for item in placed) + MIM_PLATE
@@ -858,8 +863,8 @@ def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
         layout.box(CAPM, *capm)
         layout.cut(VIA3_CUT, x, via_y, VIA3)
         layout.cut(VIA3_CUT, x, item["land_y"], VIA3)
-        layout.box(MET4, x - half_metal4, item["land_y"] - half_metal4,
-                   x + half_metal4, via_y + half_metal4)
+        layout.box(MET4, x - METAL4_HALF, item["land_y"] - METAL4_HALF,
+                   x + METAL4_HALF, via_y + METAL4_HALF)
         if item["pad"]:
             layout.box(MET3, *item["pad"])
             layout.cut(VIA2_CUT, x, item["land_y"], VIA2)
@@ -869,7 +874,6 @@ def draw_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
 def draw_top_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
     """MIM capacitors in a row above the block. The top plate drops through a via3 at the bottom
     edge of its capm, and the bottom plate through a via3 on a lip of met3 below the capm."""
-    half_metal4 = VIA3 // 2 + VIA3_METAL
     margin = MIM_VIA + VIA3 // 2
     y0 = floor + LIP
     lip_via_y = y0 - LIP_VIA_GAP - VIA3 // 2
@@ -879,23 +883,16 @@ def draw_top_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
         if missing:
             sys.exit(f"{cap.name}: net {missing[0]} has no riser")
         top_x, bottom_x = risers[cap.top]["x"], risers[cap.bottom]["x"]
-        if abs(top_x - bottom_x) < 2 * half_metal4 + 300:
+        if abs(top_x - bottom_x) < DROP_PITCH:
             sys.exit(f"{cap.name}: the risers of {cap.top} and {cap.bottom} are too close for two drops")
-        centre = snap((top_x + bottom_x - cap.width) / 2)
-        for step in range(0, 20000, GRID):
-            candidates = [(x0, y0, x0 + cap.width, y0 + cap.length)
-                          for x0 in (centre - step, centre + step)]
-            legal = [capm for capm in candidates
-                     if capm[0] + margin <= top_x <= capm[2] - margin
-                     and capm[0] + half_metal4 <= bottom_x <= capm[2] - half_metal4
-                     and capm[0] - MIM_PLATE >= inner_x0
-                     and capm[2] + MIM_PLATE <= inner_x0 + inner_width
-                     and all(gap(capm, other) >= MIM_APART for other in placed)]
-            if legal:
-                break
-        else:
+        capm = nearest_capm(cap, snap((top_x + bottom_x - cap.width) / 2), y0, lambda capm: (
+            capm[0] + margin <= top_x <= capm[2] - margin
+            and capm[0] + METAL4_HALF <= bottom_x <= capm[2] - METAL4_HALF
+            and capm[0] - MIM_PLATE >= inner_x0
+            and capm[2] + MIM_PLATE <= inner_x0 + inner_width
+            and all(gap(capm, other) >= MIM_APART for other in placed)))
+        if capm is None:
             sys.exit(f"{cap.name}: no place in the row above the block")
-        capm = legal[0]
         placed.append(capm)
         layout.box(CAPM, *capm)
         layout.box(MET3, capm[0] - MIM_PLATE, floor, capm[2] + MIM_PLATE, capm[3] + MIM_PLATE)
@@ -903,20 +900,19 @@ def draw_top_mims(layout, capacitors, risers, floor, inner_x0, inner_width):
             land_y = max(risers[net]["ys"])
             layout.cut(VIA3_CUT, x, via_y, VIA3)
             layout.cut(VIA3_CUT, x, land_y, VIA3)
-            layout.box(MET4, x - half_metal4, land_y - half_metal4, x + half_metal4,
-                       via_y + half_metal4)
+            layout.box(MET4, x - METAL4_HALF, land_y - METAL4_HALF, x + METAL4_HALF,
+                       via_y + METAL4_HALF)
             layout.drops.append((x, land_y, via_y, net))
 
 
 def check_drops(layout):
     """Met4 drops of different nets keep the met4 spacing where they run side by side."""
-    half_metal4 = VIA3 // 2 + VIA3_METAL
     drops = sorted(layout.drops)
     for index, (x_a, low_a, high_a, net_a) in enumerate(drops):
         for x_b, low_b, high_b, net_b in drops[index + 1:]:
-            if x_b - x_a >= 2 * half_metal4 + 300:
+            if x_b - x_a >= DROP_PITCH:
                 break
-            if net_a != net_b and low_a < high_b + half_metal4 and low_b < high_a + half_metal4:
+            if net_a != net_b and low_a < high_b + METAL4_HALF and low_b < high_a + METAL4_HALF:
                 sys.exit(f"MIM drops of {net_a} and {net_b} too close in met4")
 
 
